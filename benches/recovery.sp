@@ -1,0 +1,24 @@
+* burdenlog recovery from IIN = 0 to 10 nA
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include converter.inc
+
+* input node left at 0.3 V by a long off time, then 10 nA from the start
+iin 0 iin dc 10n
+.ic v(iin)=0.3
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.topp) v(xdut.topn) v(iin)
+tran 20n 300.2u
+wrdata recovery v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0) v(xdut.topp) v(xdut.topn)
+echo "raw data=recovery iin=1e-08 conversion=0"
+echo "raw data=recovery iin=1e-08 conversion=1"
+echo "raw data=recovery iin=1e-08 conversion=2"
+echo "raw data=recovery iin=1e-08 conversion=3"
+echo "raw data=recovery iin=1e-08 conversion=4"
+echo "raw data=recovery iin=1e-08 conversion=5"
+.endc
+.end

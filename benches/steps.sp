@@ -1,0 +1,20 @@
+* burdenlog input steps to 1, 10 and 100 uA
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include converter.inc
+
+* steps with 1 us edges, each judged on its second conversion
+iin 0 iin pwl(0 100n 50.5u 100n 51.5u 1u 150.5u 1u 151.5u 10u 250.5u 10u 251.5u 100u)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.topp) v(xdut.topn)
+tran 20n 350.2u
+wrdata steps v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0) v(xdut.topp) v(xdut.topn)
+echo "raw data=steps iin=1e-06 conversion=2"
+echo "raw data=steps iin=1e-05 conversion=4"
+echo "raw data=steps iin=0.0001 conversion=6"
+.endc
+.end

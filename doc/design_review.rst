@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and saw only the requirements and the plan. Every failing case
+below was worked by hand from the kit's model parameters, not simulated, unless the last column names a run. Each case
+is covered by the test or run in its last column. Rows and benches are those of ``signoff/burdenlog.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Pairs sized for 0.25 mV offset put 3 to 4 pF of gate-to-well capacitance on IN when the n-well sits at VDD,
+       so IN carries over 6 pF and the 10 nA bandwidth at 70 C falls to 8 to 9.5 kHz.
+     - breaks bandwidth_10n
+     - Each pair has its own n-well tied to its common source, which bootstraps the gate. IN is budgeted at 5.2 pF.
+     - bandwidth_10n at every corner, and ``c_in_pf`` of the bandwidth bench
+   * - At 10 nA and 200 uA each pair is over 90 % steered, so the balance tanh(x2) = (ITAIL1/ITAIL2) tanh(x1)
+       magnifies a tail-ratio error 10 to 20 times, and the loop gain falls by about 20 dB.
+     - breaks accuracy_10n and accuracy
+     - Both tails come from one cascoded mirror. The pairs were later rearranged so that neither is steered (second
+       review, case 1).
+     - dda_gain_error (DDA sweep over IN - REF of plus and minus 0.15 V at three corners), accuracy rows
+   * - With the wells at VDD the pairs sit at REF and at VR, their slope factors differ by a margin that moves with
+       temperature, and G drifts 0.9 to 1.6 % over 0 to 70 C.
+     - breaks slope_drift
+     - The n-well ties give both pairs the same slope factor.
+     - slope_drift at every corner
+   * - A 0.3 uA feedback string into a 300 kOhm divider moves VR by 0.09 V, so VA spans 0.21 to 0.99 V.
+     - degrades margin
+     - RF of 1 MOhm. VR is now driven by a follower of REF, which removes the divider.
+     - va_low_v and va_high_v of the DDA sweep, function rows
+   * - RF's Thevenin resistance at FB with pair 2's gate puts a pole at 130 to 320 kHz inside the loop.
+     - breaks dda_stability or bandwidth_10n
+     - A capacitor across the upper RF equal to the FB node capacitance, and a crossover at least 12 times the
+       bandwidth needed at 10 nA.
+     - dda_stability at 1.4 uA, bandwidth_10n at 10 nA
+   * - Recombination grows when cold and slow, so with 16 devices the law alone is -5.0 to -5.3 % at 10 nA, ss, 0 C.
+     - leaves under 1 % of the 6 % row
+     - A linear budget at each end's own worst corner and 14 devices an array as the first cut. The 3 % stretch
+       is out of reach for this core at ss, 0 C.
+     - accuracy_10n and accuracy at ss and ff, and accuracy_10n_stretch listed as unmet
+   * - Rounding the two fit points moves the fit line by up to 0.83 LSB at 10 nA.
+     - breaks accuracy_10n
+     - The fit uses fractional codes, taken from the residue on TOPP - TOPN over the LSB step of the same conversion.
+     - fit_current, and the unit tests of the fractional code
+   * - 8 % at 1 uA leaves 1.75 mV after the law residue and rounding, and 0.8 mV sigma passes all 30 samples with
+       only 50 to 70 % probability.
+     - breaks mismatch_1u on about one seed in three
+     - 0.55 mV sigma in total: 0.25 mV a pair, 0.15 mV for tails and loads, 0.3 mV for the comparator after G
+       and the top-plate attenuation.
+     - mismatch_1u (30 samples), dda_offset and comparator_offset with their own samples
+   * - Integer codes round each end of the slope by 0.5 LSB, which puts up to 0.29 % of rounding into the drift.
+     - degrades margin
+     - The slope bench uses fractional codes.
+     - slope_drift, unit tests of the fractional code
+   * - After IIN = 0 the input node discharges to about 0.3 V, and at 10 nA it needs 134 us (70 C) to settle
+       within 0.5 LSB.
+     - false datasheet claim
+     - The first good code after IIN = 0 is stated as the third conversion.
+     - ``make crossings`` (IIN = 0, then 10 nA, at 0 and 70 C), recorded in doc/crossings.rst
+   * - The pnp's reverse Early voltage makes the law about 1.5 % steeper, so K of 10.25 gives 233.5 codes a decade.
+     - little room for offset at the low end
+     - 230 codes a decade measured at tt, 27 C, set by the PTAT resistor ratio.
+     - fit_current prints the slope of the committed fit, function rows
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A random tail mismatch of 0.5 % between the two DDA pairs moves the balance at 200 uA from x = 1.832 to
+       1.883, about 15 % of current error, while the mismatch run at 1 uA sees only 0.2 %.
+     - breaks accuracy under mismatch
+     - Pair 1 takes IN and FB, pair 2 takes VR and REF, and VR is a follower of REF (a second refbuf), so both
+       pairs stay near balance over the whole range and the tail ratio drops out.
+     - dda_gain_error, accuracy rows. Mismatch runs at 10 nA and 200 uA are listed as open.
+   * - Accuracy points start from an operating point, so the first conversion hides the tracking error that the
+       top-plate reset puts on VR and VA in continuous running.
+     - hides up to 2.5 % at 200 uA
+     - Every fit, accuracy and slope point is taken from the second back-to-back conversion. VR now comes from a
+       follower with 20 pF.
+     - accuracy, accuracy_low, slope_drift, fit_current
+   * - A PTAT core that never starts settles at once to 0 V and passes a settling-time row.
+     - a dead part passes
+     - The start-up bench starts from discharged nodes and measures settling to the conducting-state VPTAT expected at
+       the run's temperature. A core that never gets there prints a failing settling time.
+     - ptat_startup
+   * - The converter truncates, so a fit through exact fractional codes reconstructs 0 to 1 LSB low from the
+       integer code.
+     - adds 0.5 % at 10 nA
+     - The fractional code is the integer code plus the residue minus 0.5 LSB, so each integer code stands for the
+       centre of its step.
+     - unit tests of the fractional code, accuracy rows

@@ -1,0 +1,106 @@
+// burdenlog SAR control
+
+module burdenlog_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       comp,
+    output logic       sample,
+    output logic       sample_top,
+    output logic       strobe,
+    output logic [9:0] dp,
+    output logic [9:0] code,
+    output logic       done
+);
+
+    localparam logic [5:0] LAST = 6'd49;
+    localparam logic [5:0] TRACK = 6'd16;
+    localparam logic [5:0] TRIALS_END = 6'd46;
+
+    logic [5:0] count;
+    logic [9:0] trial;
+    logic [3:0] bit_index;
+    logic       bottom_release;
+    logic [1:0] phase;
+
+    // count cycles of one conversion
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= '0;
+        end else if (count == LAST) begin
+            count <= '0;
+        end else begin
+            count <= count + 6'd1;
+        end
+    end
+
+    // open the top plates at the start of cycle 16
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_top <= 1'b1;
+        end else begin
+            sample_top <= (count == LAST) || (count < TRACK - 6'd1);
+        end
+    end
+
+    // release the bottom plates half a cycle after the top plates
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bottom_release <= 1'b0;
+        end else begin
+            bottom_release <= (count >= TRACK) && (count < LAST);
+        end
+    end
+
+    assign sample = !bottom_release;
+
+    // track the cycle within each three-cycle trial
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= 2'd0;
+        end else if (count == TRACK - 6'd1 || phase == 2'd2) begin
+            phase <= 2'd0;
+        end else begin
+            phase <= phase + 2'd1;
+        end
+    end
+
+    // step through the bits, three cycles each
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trial     <= 10'd0;
+            bit_index <= 4'd9;
+            strobe    <= 1'b0;
+            code      <= 10'd0;
+            done      <= 1'b0;
+        end else begin
+            strobe <= 1'b0;
+            done   <= 1'b0;
+
+            if (count == TRACK - 6'd1) begin
+                trial     <= 10'b10_0000_0000;
+                bit_index <= 4'd9;
+            end else if (count >= TRACK && count < TRIALS_END) begin
+                if (phase == 2'd1) begin
+                    strobe <= 1'b1;
+                end
+                if (phase == 2'd2) begin
+                    // a high comparator output means the trial overshot
+                    if (comp) begin
+                        trial[bit_index] <= 1'b0;
+                    end
+                    if (bit_index != 4'd0) begin
+                        trial[bit_index - 4'd1] <= 1'b1;
+                        bit_index <= bit_index - 4'd1;
+                    end
+                end
+            end else if (count == LAST - 6'd1) begin
+                code <= trial;
+                done <= 1'b1;
+            end
+        end
+    end
+
+    // hold the trial on the bottom plates until the next track phase
+    assign dp = bottom_release ? trial : 10'd0;
+
+endmodule

@@ -1,0 +1,33 @@
+* burdenlog top level
+
+.include logcore.spice
+.include dda_pairs.spice
+.include dda_gain.spice
+.include ptat.spice
+.include refbuf.spice
+.include cdac.spice
+.include comparator.spice
+
+.subckt burdenlog VDDA VSSA IIN IREF VMID SAMPLE SAMPLE_TOP STROBE
++ DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 COMP
+
+* log core
+xlog IIN IREF VSSA logcore
+
+* bias and references
+xptat VDDA VSSA VPTAT IB1 IB2 IB3 ptat
+xrefbuf VDDA VSSA IB2 VPTAT VREF refbuf
+
+* VR follows REF so both DDA pairs stay balanced
+xvrbuf VDDA VSSA IB3 IREF VR refbuf
+
+* amplifier, gain of 2
+xpairs VDDA TAIL1 TAIL2 IIN IREF FB VR D1P D1N D2P D2N dda_pairs
+xgain VDDA VSSA IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
+
+* converter
+xdac VDDA VSSA VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP
++ DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
+xcomp VDDA VSSA TOPP TOPN STROBE COMP COMPN comparator
+
+.ends burdenlog

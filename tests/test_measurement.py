@@ -1,0 +1,195 @@
+"""Tests of the fractional code, the fit and the figures."""
+
+import math
+
+import pytest
+
+from tests.synthetic import ideal_run
+from tools import conversion, figures
+from tools.fit import Fit, measured_points, read, staleness, write
+
+
+def run_folder(tmp_path, inputs, name="run_0", raw=None, **options):
+    (tmp_path / name).write_text(ideal_run(inputs, **options))
+    lines = raw or [f"raw data={name} iin=1e-06 conversion={index}" for index in range(len(inputs))]
+    (tmp_path / "run.log").write_text("ngspice output\n" + "\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_fractional_code_known_answer(tmp_path):
+    print("fractional code of an ideal conversion at 300.3 and 700.85")
+    found = conversion.conversions(conversion.read_waveforms(run_folder(tmp_path, [300.3, 700.85]) / "run_0"))
+    assert [one.code for one in found] == [300, 700]
+    assert found[0].fractional == pytest.approx(299.8, abs=0.01)
+    assert found[1].fractional == pytest.approx(700.35, abs=0.01)
+    assert found[0].step_mv == pytest.approx(0.4, rel=0.01)
+
+
+def test_fractional_code_does_not_depend_on_step(tmp_path):
+    print("a doubled DAC step leaves the fractional code where it was")
+    found = conversion.conversions(conversion.read_waveforms(run_folder(tmp_path, [123.6], step=0.8e-3) / "run_0"))
+    assert found[0].fractional == pytest.approx(123.1, abs=0.01)
+
+
+def test_trial_codes_msb_first():
+    print("trial codes of 0b1010000001")
+    codes = conversion.trial_codes(0b1010000001)
+    assert codes[0] == 512 and codes[1] == 512 + 256 and codes[2] == 640 and codes[-1] == 0b1010000001
+
+
+def test_falling_dac_fails():
+    print("a DAC that falls with the code must fail")
+    with pytest.raises(ValueError, match="does not rise"):
+        conversion.fractional_code(300, [-(code - 300.3) * 1e-4 for code in conversion.trial_codes(300)], 0.3e-4)
+
+
+def test_residue_out_of_range_fails():
+    print("a final residue of ten LSB must fail")
+    with pytest.raises(ValueError, match="residue"):
+        conversion.fractional_code(300, [(code - 290) * 1e-4 for code in conversion.trial_codes(300)], 10e-4)
+
+
+def test_fit_through_known_points():
+    print("a fit through 100 nA at code 100 and 100 uA at code 790")
+    fit = Fit.through((100e-9, 100.0), (100e-6, 790.0))
+    assert fit.slope == pytest.approx(230.0)
+    assert fit.code(1e-6) == pytest.approx(330.0)
+    assert fit.current(330.0) == pytest.approx(1e-6, rel=1e-9)
+    assert fit.current(560.0) == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_fit_file_round_trip_and_staleness(tmp_path):
+    print("fit file written, read back and checked for staleness")
+    path = tmp_path / "fit.txt"
+    write(Fit.through((100e-9, 100.0), (100e-6, 790.0)), path)
+    fit = read(path)
+    assert fit.slope == pytest.approx(230.0, abs=1e-3)
+    assert staleness(fit, [(100e-9, 100.05), (100e-6, 789.8)]) == pytest.approx(0.2, abs=1e-3)
+    assert staleness(fit, [(100e-9, 99.8), (100e-6, 790.05)]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_fit_file_missing_key_fails(tmp_path):
+    print("a fit file without a slope must fail")
+    path = tmp_path / "fit.txt"
+    path.write_text("offset_code = 100\nreference_a = 1.4e-6\n")
+    with pytest.raises(ValueError, match="slope"):
+        read(path)
+
+
+def test_fit_file_garbled_fails(tmp_path):
+    print("a garbled fit file must fail")
+    path = tmp_path / "fit.txt"
+    path.write_text("offset_code = 100\nslope 230\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        read(path)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read(tmp_path / "absent.txt")
+
+
+def test_measured_points_need_both_currents(tmp_path):
+    print("the fit bench must hold 100 nA and 100 uA")
+    folder = run_folder(tmp_path, [100.2, 790.7], raw=["raw data=run_0 iin=1e-07 conversion=0",
+                                                       "raw data=run_0 iin=0.0001 conversion=1"])
+    low, high = measured_points(folder, (folder / "run.log").read_text())
+    assert low == (100e-9, pytest.approx(99.7, abs=0.01)) and high == (100e-6, pytest.approx(790.2, abs=0.01))
+    folder = run_folder(tmp_path, [100.2], raw=["raw data=run_0 iin=1e-07 conversion=0"])
+    with pytest.raises(ValueError, match="must convert"):
+        measured_points(folder, (folder / "run.log").read_text())
+
+
+def test_worst_error_in_both_orders():
+    print("the worst error is found whichever point comes first")
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    near = ({"iin": fit.current(330.0)}, conversion.Conversion(330, 329.5, 0.4, 0.5))
+    far = ({"iin": fit.current(330.0) * 1.03}, conversion.Conversion(330, 329.5, 0.4, 0.5))
+    expected = 100 * (1 - 1 / 1.03)
+    assert figures.worst_error([near, far], fit) == pytest.approx(expected)
+    assert figures.worst_error([far, near], fit) == pytest.approx(expected)
+
+
+def test_worst_code_error_in_both_orders():
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    one = ({"iin": fit.current(330.0)}, conversion.Conversion(331, 330.5, 0.4, 0.5))
+    three = ({"iin": fit.current(500.0)}, conversion.Conversion(497, 496.5, 0.4, 0.5))
+    assert figures.worst_code_error([one, three], fit) == pytest.approx(3.0)
+    assert figures.worst_code_error([three, one], fit) == pytest.approx(3.0)
+
+
+def slope_points(slopes):
+    points = []
+    for temp, slope in slopes.items():
+        for current, code in ((100e-9, 100.0), (100e-6, 100.0 + 3 * slope)):
+            points.append(({"iin": current, "temp": temp}, conversion.Conversion(int(code), code, 0.4, 0.5)))
+    return points
+
+
+def test_slope_drift_known_answer_both_orders():
+    print("slope drift of 230, 231.15 and 229.54 codes a decade")
+    slopes = {0.0: 229.54, 27.0: 230.0, 70.0: 231.15}
+    assert figures.slope_drift(slope_points(slopes)) == pytest.approx(100 * (231.15 - 229.54) / 230.0, rel=1e-6)
+    assert figures.slope_drift(list(reversed(slope_points(slopes)))) == pytest.approx(0.7, abs=1e-6)
+
+
+def test_slope_drift_needs_27c():
+    with pytest.raises(ValueError, match="27 C"):
+        figures.slope_drift(slope_points({0.0: 230.0, 70.0: 231.0}))
+
+
+def test_garbled_raw_line_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3], raw=["raw data=run_0 iin=abc conversion=0"])
+    with pytest.raises(ValueError, match="garbled"):
+        conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_no_raw_line_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3], raw=["nothing here"])
+    with pytest.raises(ValueError, match="no raw line"):
+        conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_missing_data_file_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3], raw=["raw data=absent iin=1e-6 conversion=0"])
+    with pytest.raises(FileNotFoundError):
+        conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_truncated_data_file_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3])
+    text = (folder / "run_0").read_text().split("\n")
+    (folder / "run_0").write_text("\n".join(text[:50] + [text[50].rsplit(" ", 1)[0]] + text[51:]))
+    with pytest.raises(ValueError, match="values for"):
+        conversion.read_waveforms(folder / "run_0")
+
+
+def test_conversion_not_in_run_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3], raw=["raw data=run_0 iin=1e-6 conversion=3"])
+    with pytest.raises(ValueError, match="not conversion 3"):
+        conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_no_done_fails(tmp_path):
+    folder = run_folder(tmp_path, [300.3])
+    waves = conversion.read_waveforms(folder / "run_0")
+    waves.columns["v(done)"] = [0.0] * len(waves.time)
+    with pytest.raises(ValueError, match="DONE never rose"):
+        conversion.conversions(waves)
+
+
+def test_log_of_zero_current_fails():
+    with pytest.raises(ValueError):
+        Fit(330.0, 230.0).code(0.0)
+
+
+def recovery_points(codes):
+    return [({"iin": 1e-8}, conversion.Conversion(int(code), code, 0.4, 0.5)) for code in codes]
+
+
+def test_first_settled_conversion():
+    print("recovery settles at the third conversion")
+    assert figures.first_settled(recovery_points([5.0, 11.2, 13.1, 13.3, 13.2])) == 2
+    assert figures.first_settled(recovery_points([13.2, 11.0, 13.1, 13.3, 13.2])) == 2
+    with pytest.raises(ValueError, match="three"):
+        figures.first_settled(recovery_points([13.0, 13.1]))

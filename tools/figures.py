@@ -1,0 +1,83 @@
+"""Figures of the whole-circuit benches, from the waveforms that a deck wrote into its run folder."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import conversion, fit as fitting
+
+
+def error_pct(point, result, fit):
+    """Error of the current that software expands from the integer code."""
+    return 100 * abs(fit.current(result.code) / point["iin"] - 1)
+
+
+def report_points(judged, fit):
+    for index, (point, result) in enumerate(judged):
+        print(f"point_{index}_iin_a = {point['iin']:.6g}")
+        print(f"point_{index}_code = {result.code}")
+        print(f"point_{index}_fractional_code = {result.fractional:.4f}")
+        print(f"point_{index}_reconstructed_a = {fit.current(result.code):.6g}")
+
+
+def worst_error(judged, fit):
+    return max(error_pct(point, result, fit) for point, result in judged)
+
+
+def worst_code_error(judged, fit):
+    return max(abs(result.code - fit.code(point["iin"])) for point, result in judged)
+
+
+def slope_drift(judged):
+    """Largest spread of the slope per decade over temperature, as a share of the slope at 27 C."""
+    by_temp = {}
+    for point, result in judged:
+        if math.isnan(point["temp"]):
+            raise ValueError("a slope point has no temperature")
+        by_temp.setdefault(point["temp"], {})[point["iin"]] = result.fractional
+    slopes = {}
+    for temp, codes in by_temp.items():
+        if sorted(codes) != sorted([fitting.LOW, fitting.HIGH]):
+            raise ValueError(f"at {temp:g} C the slope needs {fitting.LOW:g} and {fitting.HIGH:g} A, not {sorted(codes)}")
+        slopes[temp] = (codes[fitting.HIGH] - codes[fitting.LOW]) / 3
+    if 27.0 not in slopes or len(slopes) < 2:
+        raise ValueError(f"the slope needs 27 C and another temperature, not {sorted(slopes)}")
+    for temp, slope in sorted(slopes.items()):
+        print(f"slope_{temp:g}c_codes_per_decade = {slope:.4f}")
+    return 100 * (max(slopes.values()) - min(slopes.values())) / slopes[27.0]
+
+
+def first_settled(judged, within_lsb=0.5):
+    """Index of the first conversion within half an LSB of the last one, which is taken as settled."""
+    if len(judged) < 3:
+        raise ValueError("recovery needs at least three conversions")
+    final = judged[-1][1].fractional
+    for index in range(len(judged)):
+        if all(abs(later.fractional - final) <= within_lsb for _, later in judged[index:]):
+            return index
+    raise ValueError("no conversion settled")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|mismatch|recovery")
+    bench, folder = argv[1], Path(os.environ.get("SIGNOFF_DIR", "."))
+    judged = conversion.point_conversions(folder, (folder / "run.log").read_text())
+    fit = fitting.read()
+    if bench != "slope":
+        report_points(judged, fit)
+    if bench == "steps":
+        print(f"code_error_lsb = {worst_code_error(judged, fit):.4f}")
+    elif bench in ("accuracy", "accuracy_low", "mismatch"):
+        print(f"error_pct = {worst_error(judged, fit):.4f}")
+    elif bench == "slope":
+        print(f"drift_pct = {slope_drift(judged):.4f}")
+    elif bench == "recovery":
+        print(f"first_good_conversion = {first_settled(judged)}")
+    else:
+        raise SystemExit(f"no figures for a bench named {bench}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
