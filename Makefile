@@ -3,9 +3,8 @@
 PYTHON ?= python3
 CONFIG := signoff/burdenlog.toml
 SAR := build/sar/burdenlog_sar_cosim.so
-RUNS := build/signoff/burdenlog/spec
 
-.PHONY: all sar test unit signoff convert fit crossings clean
+.PHONY: all sar setup test unit signoff convert fit crossings clean
 
 all: sar
 
@@ -21,7 +20,10 @@ $(SAR): rtl/burdenlog_sar.sv rtl/burdenlog_sar_cosim.sv
 	cd build/sar && ngspice vlnggen -- -Wall burdenlog_sar_cosim.v burdenlog_sar.sv > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
 	test -f $@
 
-unit:
+setup:
+	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest
+
+unit: setup
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
 signoff: all
@@ -36,7 +38,11 @@ convert: all
 # regenerate the committed fit from the typical conversions
 fit: all
 	signoff sim $(CONFIG) fit_check --corner tt
-	$(PYTHON) -m tools.fit write $(RUNS)/fit_check/tt
+	$(PYTHON) -m tools.fit write build/signoff/burdenlog.sim.fit_check/spec/fit_check/tt
+
+# recovery from IIN = 0 at both ends of the temperature range, outside CI
+crossings: all
+	signoff sim $(CONFIG) recovery --corner tt --at temp=0,70
 
 clean:
 	rm -rf build

@@ -1,0 +1,68 @@
+* DDA loop phase margin
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+.include ../spice/logcore.spice
+.include ../spice/dda_pairs.spice
+.include ../spice/dda_gain.spice
+
+* supply and bias
+vdd VDD 0 {vdd}
+ibias 0 IBIAS dc 1u
+
+* log core at the centre of the range, sense-FET model on IN
+iin 0 IN dc 1.4u
+csense IN 0 2p
+iref 0 REF dc 1.4u
+xlog IN REF 0 logcore
+
+* VR follower stand-in until the refbuf block exists
+evr VR 0 REF 0 1
+
+* amplifier
+xpairs VDD TAIL1 TAIL2 IN REF FBP VR D1P D1N D2P D2N dda_pairs
+xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FBG dda_gain
+
+* P array through its sampling switch, 1024 units as one 2.7 pF MIM
+xswn VA VDD VAS 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswp VA 0 VAS VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xarray VAS 0 sky130_fd_pr__cap_mim_m3_1 w=36.65 l=36.65
+
+* loop break at FB, voltage and current injection
+vprobe FBP FBG dc 0 ac 0
+iprobe 0 FBG dc 0 ac 0
+
+.control
+save v(FBP) v(FBG) i(vprobe) v(VA) v(VR)
+op
+echo va_v = $&v(VA)
+
+* inject voltage
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 0.1 100meg
+let tv = -v(FBG)/v(FBP)
+
+* inject current
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 0.1 100meg
+let ti = (1 + i(vprobe))/(-i(vprobe))
+
+* combine both injections
+let tvv = ac1.tv
+let loop = (tvv*ti - 1)/(tvv + ti + 2)
+let loopdb = db(loop)
+let loopdeg = 180/pi*cph(loop)
+
+* figures
+meas ac unity_hz when loopdb=0 fall=1
+meas ac phase_deg find loopdeg when loopdb=0 fall=1
+let phase_margin_deg = 180 + phase_deg
+let unity_khz = unity_hz/1000
+let loop_gain_db = loopdb[0]
+print phase_margin_deg
+print unity_khz
+print loop_gain_db
+.endc
+.end

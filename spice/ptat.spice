@@ -1,0 +1,89 @@
+* ptat
+
+.subckt ptat VDD VSS VPTAT IB1 IB2 IB3
+
+* delta-VBE pair, 1 : 8 in a 3 x 3 centroid
+* Rows are listed top to bottom, so xq5 is the single unit at the centre.
+xq1 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq3 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq4 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq5 VSS VSS emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq6 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq7 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq9 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R1, two 27.2 kOhm units
+xr1a rtop r1mid VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr1b r1mid emit8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+
+* nfet pair holds emit1 and rtop equal
+* long and wide for a low VGS and little offset
+xn1 ndrain1 ngate emit1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xn2 ndrain2 ngate rtop VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* nfet cascodes, so both pair drains sit at the same voltage
+xnc1 ngate ncasc ndrain1 VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=4 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xnc2 pcasc ncasc ndrain2 VSS sky130_fd_pr__nfet_01v8_lvt w=128 l=4 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+
+* cascode bias drops, 0.13 V each
+xrn1 ncasc rn1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrn2 rn1 rn2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrn3 rn2 rn3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrn4 rn3 rn4 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrn5 rn4 ngate VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrp1 pgate rp1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrp4 rp3 rp4 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xrp5 rp4 pcasc VSS sky130_fd_pr__res_high_po w=1.41 l=117
+
+* pfet mirror, core branches
+xp1 pdrain1 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc1 ncasc pcasc pdrain1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xp2 pdrain2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc2 pgate pcasc pdrain2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* pfet mirror, outputs
+xp3 pdrain3 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc3 VPTAT pcasc pdrain3 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xp4 pdrain4 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc4 IB1 pcasc pdrain4 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xp5 pdrain5 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc5 IB2 pcasc pdrain5 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xp6 pdrain6 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* R2, nine units and a trim string
+* To trim K, short a segment by giving both its ends the segment's upper node, or restore it.
+* Each segment in the string adds its share of R2 to K: t1 5.1 %, t2 2.6 %, t3 1.35 %, t4 0.72 %.
+* The code slope moves by the opposite share, 2.3 codes a decade for each 1 % of K.
+* t3 is shorted here for K of 10.40 at 27 C.
+xr2n1 VPTAT r2n1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n2 r2n1 r2n2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n3 r2n2 r2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n4 r2n3 r2n4 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n5 r2n4 r2n5 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n6 r2n5 r2n6 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n7 r2n6 r2n7 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n8 r2n7 r2n8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2n9 r2n8 trim1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr2t1 trim1 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=58.5
+xr2t2 trim2 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
+xr2t3 trim3 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
+xr2t4 trim3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
+
+* start-up, kick node charged from VDD by its capacitor
+* The kick pulls pgate down until the running core turns on xsense, which discharges it to emit1.
+* Nothing flows once it is discharged, and its junction leakage of pA droops it by under 1 mV over a 100 us ramp.
+xkick VDD kick sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xstart pgate kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense kick ngate emit1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cwire_pgate pgate VSS 10f
+cwire_ngate ngate VSS 10f
+cwire_kick kick VSS 5f
+
+.ends ptat
