@@ -5,6 +5,7 @@
 .include ../spice/logcore.spice
 .include ../spice/dda_pairs.spice
 .include ../spice/dda_gain.spice
+.include ../spice/refbuf.spice
 
 * supply and bias
 vdd VDD 0 {vdd}
@@ -16,8 +17,9 @@ csense IN 0 2p
 iref 0 REF dc 1.4u
 xlog IN REF 0 logcore
 
-* VR follower stand-in until the refbuf block exists
-evr VR 0 REF 0 1
+* VR follows REF through its reference buffer, 1 uA of bias
+ibvr 0 IBVR dc 1u
+xvrbuf VDD 0 IBVR REF VR refbuf
 
 * amplifier
 xpairs VDD TAIL1 TAIL2 IN REF FBP VR D1P D1N D2P D2N dda_pairs
@@ -33,15 +35,17 @@ vprobe FBP FBG dc 0 ac 0
 iprobe 0 FBG dc 0 ac 0
 
 .control
-save v(FBP) v(FBG) i(vprobe) v(VA) v(VR)
+save v(FBP) v(FBG) i(vprobe) v(VA) v(VR) v(IN) v(REF)
 op
 echo va_v = $&v(VA)
 
 * inject voltage
+* Take the return as the error at both pairs, because VR also moves with the string current through
+* the follower's output resistance. The ratio at FB alone then stops near the ratio of the two paths.
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 0.1 100meg
-let tv = -v(FBG)/v(FBP)
+let tv = -(v(IN) - v(FBG) + v(VR) - v(REF))/(v(IN) - v(FBP) + v(VR) - v(REF))
 
 * inject current
 alter @vprobe[acmag] = 0

@@ -3,6 +3,7 @@
 .include ../spice/logcore.spice
 .include ../spice/dda_pairs.spice
 .include ../spice/dda_gain.spice
+.include ../spice/refbuf.spice
 
 * supply and bias
 vdd VDD 0 {vdd}
@@ -14,8 +15,9 @@ csense IN 0 2p
 iref 0 REF dc 1.4u
 xlog IN REF 0 logcore
 
-* VR follower stand-in until the refbuf block exists
-evr VR 0 REF 0 1
+* VR follows REF through its reference buffer, 1 uA of bias
+ibvr 0 IBVR dc 1u
+xvrbuf VDD 0 IBVR REF VR refbuf
 
 * amplifier with the P array as its load
 xpairs VDD TAIL1 TAIL2 REF REF FB VR D1P D1N D2P D2N dda_pairs

@@ -3,6 +3,7 @@
 .include ../spice/logcore.spice
 .include ../spice/dda_pairs.spice
 .include ../spice/dda_gain.spice
+.include ../spice/refbuf.spice
 
 * supply and bias
 vdd VDD 0 {vdd}
@@ -16,7 +17,8 @@ xlog INLOG REF 0 logcore
 iinlog 0 INLOG dc 1.4u
 ein INREF 0 REF 0 1
 vstep IN INREF dc 0
-evr VR 0 REF 0 1
+ibvr 0 IBVR dc 1u
+xvrbuf VDD 0 IBVR REF VR refbuf
 xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs
 xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 cload VA 0 2.7p
@@ -26,7 +28,8 @@ iinlow 0 INLOW dc 10n
 csenselow INLOW 0 2p
 ireflow 0 REFLOW dc 1.4u
 xloglow INLOW REFLOW 0 logcore
-evrlow VRLOW 0 REFLOW 0 1
+ibvrlow 0 IBVRLOW dc 1u
+xvrbuflow VDD 0 IBVRLOW REFLOW VRLOW refbuf
 xpairslow VDD TAIL1LOW TAIL2LOW INLOW REFLOW FBPLOW VRLOW D1PLOW D1NLOW D2PLOW D2NLOW dda_pairs
 xgainlow VDD 0 IBIASLOW TAIL1LOW TAIL2LOW D1PLOW D1NLOW D2PLOW D2NLOW VALOW VRLOW FBGLOW dda_gain
 cloadlow VALOW 0 2.7p
@@ -38,7 +41,8 @@ iinhigh 0 INHIGH dc 200u
 csensehigh INHIGH 0 2p
 irefhigh 0 REFHIGH dc 1.4u
 xloghigh INHIGH REFHIGH 0 logcore
-evrhigh VRHIGH 0 REFHIGH 0 1
+ibvrhigh 0 IBVRHIGH dc 1u
+xvrbufhigh VDD 0 IBVRHIGH REFHIGH VRHIGH refbuf
 xpairshigh VDD TAIL1HIGH TAIL2HIGH INHIGH REFHIGH FBPHIGH VRHIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH dda_pairs
 xgainhigh VDD 0 IBIASHIGH TAIL1HIGH TAIL2HIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH VAHIGH VRHIGH FBGHIGH dda_gain
 cloadhigh VAHIGH 0 2.7p

@@ -8,14 +8,39 @@ xclkip CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xclkdn CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclkdp CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, narrow to keep the pair near weak inversion
+* preamplifier tail, about 1 uA over the 0.7 to 1 V common mode
+* It runs without a bias input and isolates the top plates from the StrongARM's inversion charge.
+xrpt1 PTAIL rpt1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrpt2 rpt1 rpt2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrpt3 rpt2 rpt3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrpt4 rpt3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* preamplifier pair, 160 um2 a device for 0.27 mV a device with the kit's 3.36 mV um
+xpap PREN INP PTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpan PREP INN PTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* preamplifier loads, about 550 kOhm for a gain near 8
+xrlp1 VDD rlp1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlp2 rlp1 rlp2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlp3 rlp2 rlp3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlp4 rlp3 rlp4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlp5 rlp4 rlp5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlp6 rlp5 PREP VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln1 VDD rln1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln2 rln1 rln2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln3 rln2 rln3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln4 rln3 rln4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln5 rln4 rln5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrln6 rln5 PREN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* StrongARM tail
 xtail TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, 160 um2 a device for 0.27 mV a device with the kit's 3.36 mV um
-xinp DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xinn DRAINN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* StrongARM pair, 8 um2 a device, its offset divided by the preamplifier gain
+xinp DRAINP PREP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn DRAINN PREN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* latch, sized for offset since the pair gain is only about 10
+* latch, sized for offset
 xlatnp LATCHP LATCHN DRAINP VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatnn LATCHN LATCHP DRAINN VSS sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlatpp LATCHP LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,5 +71,9 @@ xresetpa OUTN RESETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xresetpb OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xresetna OUTN RESETB RESETN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xresetnb RESETN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wire loads
+cwire_prep PREP VSS 10f
+cwire_pren PREN VSS 10f
 
 .ends comparator
