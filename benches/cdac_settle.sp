@@ -120,7 +120,6 @@ while trial < 10
   let error_top = abs(top_early - top_late)
   let error_ref = abs(ref_early - ref_late)
   let error_ptat = abs(ptat_early - ptat_late)
-  print trial error_top error_ref error_ptat
   if error_top > settle_error_v
     let settle_error_v = error_top
   end
@@ -139,8 +138,11 @@ meas tran extra_trial find difference_top at=49.49u
 let lsb_mv = 1000*abs(last_trial - extra_trial)
 let residue_lsb = last_trial/abs(last_trial - extra_trial)
 
-* figures
-let settle_error_lsb = 1000*settle_error_v/lsb_mv
+* figures, failing values unless the LSB step was measured
+let settle_error_lsb = 1000
+if lsb_mv > 0.1
+  let settle_error_lsb = 1000*settle_error_v/lsb_mv
+end
 let vref_error_mv = 1000*vref_error_v
 let vptat_error_mv = 1000*vptat_error_v
 print lsb_mv residue_lsb vptat_error_mv

@@ -22,7 +22,12 @@ ibvr 0 IBVR dc 1u
 xvrbuf VDD 0 IBVR REF VR refbuf
 
 * amplifier
-xpairs VDD TAIL1 TAIL2 IN REF FBP VR D1P D1N D2P D2N dda_pairs
+xpairs VDD TAIL1 TAIL2 IN REF FBP VRP D1P D1N D2P D2N dda_pairs
+
+* pair 2 gate, VR at DC, held still in the loop-gain runs
+rhold VR VRHOLD 1g
+chold VRHOLD 0 1e-30
+ehold VRP 0 VRHOLD 0 1
 xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FBG dda_gain
 
 * P array through its sampling switch, 1024 units as one 2.7 pF MIM
@@ -35,17 +40,15 @@ vprobe FBP FBG dc 0 ac 0
 iprobe 0 FBG dc 0 ac 0
 
 .control
-save v(FBP) v(FBG) i(vprobe) v(VA) v(VR) v(IN) v(REF)
+save v(FBP) v(FBG) i(vprobe) v(VA) v(VR)
 op
 echo va_v = $&v(VA)
 
 * inject voltage
-* Take the return as the error at both pairs, because VR also moves with the string current through
-* the follower's output resistance. The ratio at FB alone then stops near the ratio of the two paths.
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
 ac dec 40 0.1 100meg
-let tv = -(v(IN) - v(FBG) + v(VR) - v(REF))/(v(IN) - v(FBP) + v(VR) - v(REF))
+let tv = -v(FBG)/v(FBP)
 
 * inject current
 alter @vprobe[acmag] = 0
@@ -59,14 +62,37 @@ let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopdb = db(loop)
 let loopdeg = 180/pi*cph(loop)
 
+* hold pair 2 gate and repeat
+alter chold 1
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 0.1 100meg
+let tv = -v(FBG)/v(FBP)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 0.1 100meg
+let ti = (1 + i(vprobe))/(-i(vprobe))
+let tvv = ac3.tv
+let hloop = (tvv*ti - 1)/(tvv + ti + 2)
+let hloopdb = db(hloop)
+let hloopdeg = 180/pi*cph(hloop)
+let loopdb = ac2.loopdb
+let loopdeg = ac2.loopdeg
+
 * figures
 meas ac unity_hz when loopdb=0 fall=1
 meas ac phase_deg find loopdeg when loopdb=0 fall=1
+meas ac hunity_hz when hloopdb=0 fall=1
+meas ac hphase_deg find hloopdeg when hloopdb=0 fall=1
 let phase_margin_deg = 180 + phase_deg
+let hphase_margin_deg = 180 + hphase_deg
 let unity_khz = unity_hz/1000
-let loop_gain_db = loopdb[0]
+let loop_gain_db = hloopdb[0]
+let full_loop_db = loopdb[0]
 print phase_margin_deg
+print hphase_margin_deg
 print unity_khz
 print loop_gain_db
+print full_loop_db
 .endc
 .end

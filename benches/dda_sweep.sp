@@ -30,9 +30,12 @@ ireflow 0 REFLOW dc 1.4u
 xloglow INLOW REFLOW 0 logcore
 ibvrlow 0 IBVRLOW dc 1u
 xvrbuflow VDD 0 IBVRLOW REFLOW VRLOW refbuf
-xpairslow VDD TAIL1LOW TAIL2LOW INLOW REFLOW FBPLOW VRLOW D1PLOW D1NLOW D2PLOW D2NLOW dda_pairs
+xpairslow VDD TAIL1LOW TAIL2LOW INLOW REFLOW FBPLOW VRPLOW D1PLOW D1NLOW D2PLOW D2NLOW dda_pairs
 xgainlow VDD 0 IBIASLOW TAIL1LOW TAIL2LOW D1PLOW D1NLOW D2PLOW D2NLOW VALOW VRLOW FBGLOW dda_gain
 cloadlow VALOW 0 2.7p
+rholdlow VRLOW VRHOLDLOW 1g
+choldlow VRHOLDLOW 0 1
+eholdlow VRPLOW 0 VRHOLDLOW 0 1
 vprobelow FBPLOW FBGLOW dc 0 ac 0
 iprobelow 0 FBGLOW dc 0 ac 0
 
@@ -43,14 +46,17 @@ irefhigh 0 REFHIGH dc 1.4u
 xloghigh INHIGH REFHIGH 0 logcore
 ibvrhigh 0 IBVRHIGH dc 1u
 xvrbufhigh VDD 0 IBVRHIGH REFHIGH VRHIGH refbuf
-xpairshigh VDD TAIL1HIGH TAIL2HIGH INHIGH REFHIGH FBPHIGH VRHIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH dda_pairs
+xpairshigh VDD TAIL1HIGH TAIL2HIGH INHIGH REFHIGH FBPHIGH VRPHIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH dda_pairs
 xgainhigh VDD 0 IBIASHIGH TAIL1HIGH TAIL2HIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH VAHIGH VRHIGH FBGHIGH dda_gain
 cloadhigh VAHIGH 0 2.7p
+rholdhigh VRHIGH VRHOLDHIGH 1g
+choldhigh VRHOLDHIGH 0 1
+eholdhigh VRPHIGH 0 VRHOLDHIGH 0 1
 vprobehigh FBPHIGH FBGHIGH dc 0 ac 0
 iprobehigh 0 FBGHIGH dc 0 ac 0
 
 .control
-save v(VA) v(VR) v(IN) v(REF) v(VALOW) v(VAHIGH) v(FBGLOW) v(FBPLOW) v(FBGHIGH) v(FBPHIGH) i(vprobelow) i(vprobehigh)
+save v(VA) v(VR) v(IN) v(REF) v(VALOW) v(VAHIGH) v(VRLOW) v(VRHIGH) v(FBGLOW) v(FBPLOW) v(FBGHIGH) v(FBPHIGH) i(vprobelow) i(vprobehigh)
 
 * sweep IN - REF over plus and minus 0.15 V
 dc vstep -0.15 0.15 0.005

@@ -15,23 +15,36 @@ xrpt2 rpt1 rpt2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrpt3 rpt2 rpt3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrpt4 rpt3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* preamplifier pair, 160 um2 a device for 0.27 mV a device with the kit's 3.36 mV um
-xpap PREN INP PTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpan PREP INN PTAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* preamplifier pair, 320 um2 a device for 0.19 mV a device with the kit's 3.36 mV um
+xpap PREN INP PTAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpan PREP INN PTAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* preamplifier loads, about 550 kOhm for a gain near 8
-xrlp1 VDD rlp1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrlp2 rlp1 rlp2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrlp3 rlp2 rlp3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrlp4 rlp3 rlp4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrlp5 rlp4 rlp5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrlp6 rlp5 PREP VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln1 VDD rln1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln2 rln1 rln2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln3 rln2 rln3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln4 rln3 rln4 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln5 rln4 rln5 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrln6 rln5 PREN VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* preamplifier loads, about 1.1 MOhm for a gain near 12
+* Wide units, because their mismatch times nVT is input offset.
+xrlp1 VDD rlp1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp2 rlp1 rlp2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp3 rlp2 rlp3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp4 rlp3 rlp4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp5 rlp4 rlp5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp6 rlp5 rlp6 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp7 rlp6 rlp7 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp8 rlp7 rlp8 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp9 rlp8 rlp9 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp10 rlp9 rlp10 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp11 rlp10 rlp11 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrlp12 rlp11 PREP VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln1 VDD rln1 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln2 rln1 rln2 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln3 rln2 rln3 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln4 rln3 rln4 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln5 rln4 rln5 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln6 rln5 rln6 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln7 rln6 rln7 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln8 rln7 rln8 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln9 rln8 rln9 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln10 rln9 rln10 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln11 rln10 rln11 VSS sky130_fd_pr__res_high_po w=0.69 l=200
+xrln12 rln11 PREN VSS sky130_fd_pr__res_high_po w=0.69 l=200
 
 * StrongARM tail
 xtail TAIL CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

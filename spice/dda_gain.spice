@@ -35,7 +35,7 @@ xpt2c TAIL2 VBPC PT2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.
 * The lvt diode sets the folded nodes near 0.35 V, so the sinks stay saturated and pair 1 keeps its drain headroom at 70 C.
 xpt3 PT3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpt3c VBNC VBPC PT3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncb VBNC VBNC VBN2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xncb VBNC VBNC VBN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnv2 VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * folded sinks, 1.25 uA a drain
@@ -62,10 +62,10 @@ xrsd2n3 rsd2n2 rsd2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=130
 xrsd2n4 rsd2n3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130
 
 * summing cascodes, 0.25 uA each
-xcd1p XP VBNC D1P VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd2p XP VBNC D2P VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd1n XN VBNC D1N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd2n XN VBNC D2N VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd1p XP VBNC D1P VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd2p XP VBNC D2P VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd1n XN VBNC D1N VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd2n XN VBNC D2N VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror load, XN side diode
 * 0.2 V of degeneration for 0.05 mV input offset a device
@@ -81,11 +81,11 @@ xrlp4 rlp3 LP VSS sky130_fd_pr__res_high_po w=0.69 l=212
 xlp XP XN LP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output stage, 2.5 uA
-xout VA XP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout VA XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink VA VBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=8 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Miller compensation
-xrz XP NZ VSS sky130_fd_pr__res_high_po w=0.35 l=25
+xrz XP NZ VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcc NZ VA sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 
 * feedback string, ten 100 kOhm units a side

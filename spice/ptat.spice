@@ -82,7 +82,8 @@ xstart pgate kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29
 xsense kick ngate emit1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling, 20 pF from four plates
-* refbuf's pair couples several pF from its tail onto VPTAT, so VPTAT needs an AC ground that holds it while VREF recovers.
+* refbuf's pair couples its gate-source capacitance from its tail onto VPTAT, so VPTAT needs an AC ground that holds it while VREF recovers.
+* Without it each DAC kick leaves up to 0.16 mV on VPTAT 2 us later, decaying with R2.
 xcv1 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcv2 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xcv3 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43

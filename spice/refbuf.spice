@@ -13,8 +13,10 @@ xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58
 xpt TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * input pair, deep weak inversion for gm above 60 uS at 3.5 uA a side
-xpin MIRROR VIN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
-xpip VOUT VOUT TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+* Tie the n-well to VDD, not to TAIL. Most of a weakly inverted gate's capacitance goes to the body,
+* and a well on TAIL put several pF between each DAC kick and VIN. It costs about 0.15 V of headroom.
+xpin MIRROR VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+xpip VOUT VOUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
 
 * mirror load, wide for a VGS near VOUT in the VREF case
 * Its drain sits near 0.36 V, so the drain difference sets a systematic offset of about 1.5 mV.

@@ -1,0 +1,67 @@
+* comparator offset and hysteresis
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include ../spice/comparator.spice
+
+* supply
+vdd VDD_SOURCE 0 {vdd}
+rdd VDD_SOURCE VDD 2
+
+* input ramp, -3 mV to +3 mV and back around 0.83 V
+* Each strobe sees a step of 20 uV.
+* Both outputs rise together while the latch resolves, so each decision is read late in its strobe.
+vdiff DIFF 0 pwl(0 -3m 300u 3m 600u -3m)
+epos INP_SOURCE 0 value={0.83 + v(DIFF)/2}
+eneg INN_SOURCE 0 value={0.83 - v(DIFF)/2}
+rinp INP_SOURCE INP 1k
+rinn INN_SOURCE INN 1k
+
+* top-plate arrays as the load, 2.7 pF each
+xloadp INP 0 sky130_fd_pr__cap_mim_m3_1 w=36.65 l=36.65
+xloadn INN 0 sky130_fd_pr__cap_mim_m3_1 w=36.65 l=36.65
+
+* strobe, 1 MHz with real edges
+vclk CLK_SOURCE 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk CLK_SOURCE CLK 50
+
+xdut VDD 0 INP INN CLK OUTP OUTN comparator
+
+.control
+save v(DIFF) v(OUTP) v(OUTN) i(vdd)
+tran 10n 600u
+meas tran idd_mean avg i(vdd) from=1u to=600u
+let comparator_ua = -1e6*idd_mean
+print comparator_ua
+
+* read each decision 50 ns before the strobe falls
+linearize v(DIFF) v(OUTP) v(OUTN)
+let outputs = v(OUTP) - v(OUTN)
+let up_v = 1
+let down_v = 1
+let strobe = 2
+while strobe < 600
+  let index = 100*strobe + 95
+  if up_v > 0.5
+    if strobe < 300
+      if outputs[index] > 0
+        let up_v = v(DIFF)[index]
+      end
+    end
+  end
+  if down_v > 0.5
+    if strobe >= 300
+      if outputs[index] < 0
+        let down_v = v(DIFF)[index]
+      end
+    end
+  end
+  let strobe = strobe + 1
+end
+
+* a missing transition leaves 1 V, far outside any limit
+let offset_mv = 1000*(up_v + down_v)/2
+let hysteresis_mv = 1000*(up_v - down_v)
+print offset_mv
+print hysteresis_mv
+.endc
+.end
