@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/burdenlog.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAR := build/sar/burdenlog_sar_cosim.so
 
 .PHONY: all sar setup test unit signoff convert fit crossings clean
@@ -26,8 +27,9 @@ setup:
 unit: setup
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
 
+# every configuration whole, failing if any run fails
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
 

@@ -23,12 +23,12 @@ xvrbuf VDD 0 IBVR REF VR refbuf
 
 * amplifier
 xpairs VDD TAIL1 TAIL2 IN REF FBP VRP D1P D1N D2P D2N dda_pairs
+xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FBG dda_gain
 
 * pair 2 gate, VR at DC, held still in the loop-gain runs
 rhold VR VRHOLD 1g
 chold VRHOLD 0 1e-30
 ehold VRP 0 VRHOLD 0 1
-xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FBG dda_gain
 
 * P array through its sampling switch, 1024 units as one 2.7 pF MIM
 xswn VA VDD VAS 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,7 +62,9 @@ let loop = (tvv*ti - 1)/(tvv + ti + 2)
 let loopdb = db(loop)
 let loopdeg = 180/pi*cph(loop)
 
-* hold pair 2 gate and repeat
+* repeat with the pair 2 gate held
+* VR carries the string current through the follower's output resistance into pair 2, a weak positive path.
+* Left free it caps the ratio at FB near 37 dB whatever the amplifier gain, so the gain is read with it held.
 alter chold 1
 alter @vprobe[acmag] = 1
 alter @iprobe[acmag] = 0
@@ -73,26 +75,19 @@ alter @iprobe[acmag] = 1
 ac dec 40 0.1 100meg
 let ti = (1 + i(vprobe))/(-i(vprobe))
 let tvv = ac3.tv
-let hloop = (tvv*ti - 1)/(tvv + ti + 2)
-let hloopdb = db(hloop)
-let hloopdeg = 180/pi*cph(hloop)
+let held = (tvv*ti - 1)/(tvv + ti + 2)
+let heldb = db(held)
 let loopdb = ac2.loopdb
 let loopdeg = ac2.loopdeg
 
-* figures
+* figures, phase margin from the free circuit
 meas ac unity_hz when loopdb=0 fall=1
 meas ac phase_deg find loopdeg when loopdb=0 fall=1
-meas ac hunity_hz when hloopdb=0 fall=1
-meas ac hphase_deg find hloopdeg when hloopdb=0 fall=1
 let phase_margin_deg = 180 + phase_deg
-let hphase_margin_deg = 180 + hphase_deg
 let unity_khz = unity_hz/1000
-let loop_gain_db = hloopdb[0]
-let full_loop_db = loopdb[0]
+let loop_gain_db = heldb[0]
 print phase_margin_deg
-print hphase_margin_deg
 print unity_khz
 print loop_gain_db
-print full_loop_db
 .endc
 .end

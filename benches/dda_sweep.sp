@@ -23,7 +23,7 @@ xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs
 xgain VDD 0 IBIAS TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 cload VA 0 2.7p
 
-* real log core at 10 nA, loop probes at FB
+* real log core at 10 nA
 iinlow 0 INLOW dc 10n
 csenselow INLOW 0 2p
 ireflow 0 REFLOW dc 1.4u
@@ -33,13 +33,17 @@ xvrbuflow VDD 0 IBVRLOW REFLOW VRLOW refbuf
 xpairslow VDD TAIL1LOW TAIL2LOW INLOW REFLOW FBPLOW VRPLOW D1PLOW D1NLOW D2PLOW D2NLOW dda_pairs
 xgainlow VDD 0 IBIASLOW TAIL1LOW TAIL2LOW D1PLOW D1NLOW D2PLOW D2NLOW VALOW VRLOW FBGLOW dda_gain
 cloadlow VALOW 0 2.7p
+
+* hold pair 2 gate at VR's operating point, as in the loop bench
 rholdlow VRLOW VRHOLDLOW 1g
 choldlow VRHOLDLOW 0 1
 eholdlow VRPLOW 0 VRHOLDLOW 0 1
+
+* loop probes at FB
 vprobelow FBPLOW FBGLOW dc 0 ac 0
 iprobelow 0 FBGLOW dc 0 ac 0
 
-* real log core at 200 uA, loop probes at FB
+* real log core at 200 uA
 iinhigh 0 INHIGH dc 200u
 csensehigh INHIGH 0 2p
 irefhigh 0 REFHIGH dc 1.4u
@@ -49,9 +53,13 @@ xvrbufhigh VDD 0 IBVRHIGH REFHIGH VRHIGH refbuf
 xpairshigh VDD TAIL1HIGH TAIL2HIGH INHIGH REFHIGH FBPHIGH VRPHIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH dda_pairs
 xgainhigh VDD 0 IBIASHIGH TAIL1HIGH TAIL2HIGH D1PHIGH D1NHIGH D2PHIGH D2NHIGH VAHIGH VRHIGH FBGHIGH dda_gain
 cloadhigh VAHIGH 0 2.7p
+
+* hold pair 2 gate at VR's operating point, as in the loop bench
 rholdhigh VRHIGH VRHOLDHIGH 1g
 choldhigh VRHOLDHIGH 0 1
 eholdhigh VRPHIGH 0 VRHOLDHIGH 0 1
+
+* loop probes at FB
 vprobehigh FBPHIGH FBGHIGH dc 0 ac 0
 iprobehigh 0 FBGHIGH dc 0 ac 0
 
@@ -67,13 +75,13 @@ let mid = last/2
 let offset = vout[mid]
 let gain_low = (vout[0] - offset)/vdiff[0]
 let gain_high = (vout[last] - offset)/vdiff[last]
-let error_low_pct = 100*abs(gain_low/2 - 1)
-let error_high_pct = 100*abs(gain_high/2 - 1)
-let gain_error_pct = max(error_low_pct, error_high_pct)
+let error_low_pct = 100*(gain_low/2 - 1)
+let error_high_pct = 100*(gain_high/2 - 1)
+let gain_error_pct = max(abs(error_low_pct), abs(error_high_pct))
 let va_low_v = v(VALOW)[0]
 let va_high_v = v(VAHIGH)[0]
-print gain_low
-print gain_high
+print error_low_pct
+print error_high_pct
 print gain_error_pct
 print va_low_v
 print va_high_v

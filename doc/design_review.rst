@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and saw only the requirements and the plan. Every failing case
-below was worked by hand from the kit's model parameters, not simulated, unless the last column names a run. Each case
-is covered by the test or run in its last column. Rows and benches are those of ``signoff/burdenlog.toml``.
+This table holds the faults that the design review found in the plan, with the fix that the design carries and
+the row or run that covers each one. The failing cases were worked by hand from the kit's model parameters, not
+simulated. Rows and benches are those of ``signoff/burdenlog.toml``, and the figures that they give are in the
+README's table of results.
 
 First review
 ------------

@@ -32,7 +32,8 @@ xpt2 PT2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 p
 xpt2c TAIL2 VBPC PT2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * cascode and output sink bias, 0.25 uA
-* The lvt diode sets the folded nodes near 0.35 V, so the sinks stay saturated and pair 1 keeps its drain headroom at 70 C.
+* The wide cascode diode over the lvt diode sets the folded nodes near 0.35 V, so the sinks stay saturated
+* and pair 1 keeps its drain headroom at 10 nA, fast and 70 C.
 xpt3 PT3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpt3c VBNC VBPC PT3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncb VBNC VBNC VBN2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,6 +63,7 @@ xrsd2n3 rsd2n2 rsd2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=130
 xrsd2n4 rsd2n3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130
 
 * summing cascodes, 0.25 uA each
+* Long and narrow, so each sits about 0.1 V above the bias diode's VGS.
 xcd1p XP VBNC D1P VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcd2p XP VBNC D2P VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcd1n XN VBNC D1N VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,10 +83,13 @@ xrlp4 rlp3 LP VSS sky130_fd_pr__res_high_po w=0.69 l=212
 xlp XP XN LP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output stage, 2.5 uA
+* An lvt output device keeps XP between the summing cascodes and the mirror at every corner.
+* A standard pfet needs 1.1 V of gate drive at ss and 0 C, which puts XP near 0.5 V and the cascodes in triode.
 xout VA XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink VA VBN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=8 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Miller compensation
+* Rz of about 90 kOhm, twice 1/gm of the output device, puts the zero in the left half plane near the output pole.
 xrz XP NZ VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcc NZ VA sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 
