@@ -4,14 +4,22 @@
 .param vdd=1.8
 .include ../spice/refbuf.spice
 
-* supply and bias
+* supply
 vdd VDD 0 {vdd}
-ibias_ref 0 IBIAS_REF dc 1u
-ibias_vr 0 IBIAS_VR dc 1u
 
-* VREF case, VPTAT source resistance
-vin_ref VIN_REF_SOURCE 0 dc 0.27 ac 1
+* PTAT bias, 1 uA at 27 C
+bbias_ref 0 IBIAS_REF i = 1u*(temper + 273.15)/300.15
+bbias_vr 0 IBIAS_VR i = 1u*(temper + 273.15)/300.15
+
+* VREF case, VPTAT from its source resistance and decoupling
+* VPTAT is 0.269 V at 27 C and follows absolute temperature.
+bptat VIN_REF_PTAT 0 v = 0.269*(temper + 273.15)/300.15
+vin_ref VIN_REF_SOURCE VIN_REF_PTAT dc 0 ac 1
 rin_ref VIN_REF_SOURCE VIN_REF 270k
+xcptat1 VIN_REF 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcptat2 VIN_REF 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcptat3 VIN_REF 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcptat4 VIN_REF 0 sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xref VDD 0 IBIAS_REF VIN_REF VREF refbuf
 
 * VR case, log core REF source resistance
@@ -25,10 +33,18 @@ xload_vr VR 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 .control
 save v(VIN_REF) v(VREF) v(VIN_VR) v(VR) i(vdd)
+
+* offsets and current at the operating point
 op
 let offset_ref_mv = 1000*(v(VREF) - v(VIN_REF))
 let offset_vr_mv = 1000*(v(VR) - v(VIN_VR))
-print offset_ref_mv offset_vr_mv
+let current_each_ua = -1e6*i(vdd)/2
+print offset_ref_mv offset_vr_mv current_each_ua
+
+* sweep REF over its range at all corners, 0.52 to 0.68 V
+dc vin_vr 0.52 0.68 0.01
+let offset_vr_worst_mv = vecmax(abs(1000*(v(VR) - v(VIN_VR))))
+print offset_vr_worst_mv
 
 * The feedback closes inside the cell on VOUT, so the loop gain is
 * recovered from the unity follower response as T = H/(1 - H).

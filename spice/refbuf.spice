@@ -15,13 +15,29 @@ xpt TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=14 ad=8.12 as=8.1
 * input pair, deep weak inversion for gm above 60 uS at 3.5 uA a side
 * Tie the n-well to VDD, not to TAIL. Most of a weakly inverted gate's capacitance goes to the body,
 * and a well on TAIL put several pF between each DAC kick and VIN. It costs about 0.15 V of headroom.
-xpin MIRROR VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
-xpip VOUT VOUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+xpin PDIN VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+xpip PDOUT VOUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
 
-* mirror load, wide for a VGS near VOUT in the VREF case
-* Its drain sits near 0.36 V, so the drain difference sets a systematic offset of about 1.5 mV.
-xnl MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
-xno VOUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
+* pair cascodes, gates at VSS
+* They hold both pair drains near 0.6 to 0.8 V whatever VOUT is, so the pair sees no drain difference.
+* W/L of 32 leaves the pair at least 0.15 V (ss, 0 C) and the input cascode 0.11 V (ff, 70 C).
+* In the VR case near 0.68 V the output cascode nears triode, and the gain falls to about 50 dB at ff.
+xpcin CASCODE_TOP VSS PDIN VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xpcout VOUT VSS PDOUT VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* cascode bias from the input branch current
+* 3.5 uA through about 49 kOhm puts the cascode gates about 0.17 V above the mirror gates,
+* so both mirror drains sit near 0.1 V and the output cascode keeps 0.14 V at VOUT = 0.245 V.
+* The drop follows the PTAT branch current, as the weak-inversion saturation voltage follows VT.
+xrcas CASCODE_TOP MIRROR VSS sky130_fd_pr__res_high_po w=0.35 l=46
+
+* low-voltage cascode mirror
+* Equal mirror drains remove the systematic offset of the plain mirror, whose diode sat 0.1 V
+* above VOUT and gave 2.1 mV at 0 C and 0.4 mV at 70 C.
+xncin MIRROR CASCODE_TOP SIN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xncout VOUT CASCODE_TOP SOUT VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xnl SIN MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xno SOUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
 
 * decoupling, 20 pF from four plates
 xc1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43

@@ -49,6 +49,20 @@ def test_residue_out_of_range_fails():
         conversion.fractional_code(300, [(code - 290) * 1e-4 for code in conversion.trial_codes(300)], 10e-4)
 
 
+def test_clipped_end_codes():
+    print("inputs beyond the ends give clipped end codes")
+    low = conversion.fractional_code(0, [(code + 50) * 1e-4 for code in conversion.trial_codes(0)], 50e-4)
+    assert low.clipped and low.fractional == 0.0 and low.residue_lsb == pytest.approx(-50)
+    high = conversion.fractional_code(1023, [(code - 1070) * 1e-4 for code in conversion.trial_codes(1023)], -47e-4)
+    assert high.clipped and high.fractional == 1023.0 and high.residue_lsb == pytest.approx(47)
+
+
+def test_end_code_with_inward_residue_fails():
+    print("code 0 with a residue pointing inward is a wrong search")
+    with pytest.raises(ValueError, match="residue"):
+        conversion.fractional_code(0, [(code - 10) * 1e-4 for code in conversion.trial_codes(0)], -10e-4)
+
+
 def test_fit_through_known_points():
     print("a fit through 100 nA at code 100 and 100 uA at code 790")
     fit = Fit.through((100e-9, 100.0), (100e-6, 790.0))

@@ -24,6 +24,7 @@ class Conversion:
     fractional: float
     step_mv: float
     residue_lsb: float
+    clipped: bool = False
 
 
 @dataclass
@@ -87,6 +88,7 @@ def fractional_code(code, trial_volts, final_volts):
 
     The step is the slope of a straight line through the trial voltages of TOPP - TOPN against the trial codes,
     so it comes from the same conversion. The half LSB makes each integer code stand for the centre of its step.
+    An input beyond either end leaves its end code with a residue pointing outward, which is returned as clipped.
     """
     codes = trial_codes(code) + [code]
     volts = list(trial_volts) + [final_volts]
@@ -96,6 +98,8 @@ def fractional_code(code, trial_volts, final_volts):
     if not step > 0:
         raise ValueError(f"the DAC step is {step:g} V a code, so TOPP - TOPN does not rise with the code")
     residue = -final_volts / step
+    if code in (0, 2 ** BITS - 1) and abs(residue) > RESIDUE_LIMIT and (residue < 0) == (code == 0):
+        return Conversion(code, float(code), step * 1e3, residue, clipped=True)
     if not -RESIDUE_LIMIT <= residue <= RESIDUE_LIMIT:
         raise ValueError(f"the residue after the last trial is {residue:.2f} LSB, so the search went wrong")
     return Conversion(code, code + residue - 0.5, step * 1e3, residue)
