@@ -5,14 +5,17 @@
 * bias input, same diode as every other receiver of a PTAT current
 xnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* half-current copy into the tail master
-xnm PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* quarter-current copy into the tail master
+* A quarter rather than a half frees 0.25 uA for the tail at the same total.
+xnm PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 7 uA
-xpt TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=4 nf=14 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* tail, 7.25 uA from 29 master units
+* The cascoded follower loses the plain one's finite-gain share of closed-loop bandwidth, about 3 %.
+* The extra 0.25 uA returns it, so VREF settles after a DAC kick as fast as before.
+xpt TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=58 l=4 nf=29 ad=16.82 as=16.82 pd=116.58 ps=116.58
 
-* input pair, deep weak inversion for gm above 60 uS at 3.5 uA a side
+* input pair, deep weak inversion for gm above 60 uS at 3.6 uA a side
 * Tie the n-well to VDD, not to TAIL. Most of a weakly inverted gate's capacitance goes to the body,
 * and a well on TAIL put several pF between each DAC kick and VIN. It costs about 0.15 V of headroom.
 xpin PDIN VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
@@ -26,7 +29,7 @@ xpcin CASCODE_TOP VSS PDIN VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.5
 xpcout VOUT VSS PDOUT VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * cascode bias from the input branch current
-* 3.5 uA through about 49 kOhm puts the cascode gates about 0.17 V above the mirror gates,
+* 3.6 uA through about 49 kOhm puts the cascode gates about 0.17 V above the mirror gates,
 * so both mirror drains sit near 0.1 V and the output cascode keeps 0.14 V at VOUT = 0.245 V.
 * The drop follows the PTAT branch current, as the weak-inversion saturation voltage follows VT.
 xrcas CASCODE_TOP MIRROR VSS sky130_fd_pr__res_high_po w=0.35 l=46
