@@ -59,7 +59,7 @@ xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 a
 * To trim K, short a segment by giving both its ends the segment's upper node, or restore it.
 * Each segment in the string adds its share of R2 to K: t1 5.1 %, t2 2.6 %, t3 1.35 %, t4 0.72 %.
 * The code slope moves by the opposite share, 2.3 codes a decade for each 1 % of K.
-* t3 and t4 are shorted here for 230 codes a decade at tt, 27 C.
+* t3 is shorted here for 230 codes a decade at tt, 27 C.
 xr2n1 VPTAT r2n1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n2 r2n1 r2n2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n3 r2n2 r2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
@@ -70,9 +70,9 @@ xr2n7 r2n6 r2n7 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n8 r2n7 r2n8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n9 r2n8 trim1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2t1 trim1 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=58.5
-xr2t2 trim2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
-xr2t3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
-xr2t4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
+xr2t2 trim2 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
+xr2t3 trim3 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
+xr2t4 trim3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
 
 * start-up, kick node charged from VDD by its capacitor
 * The kick pulls pgate down until the running core turns on xsense, which discharges it to emit1.
