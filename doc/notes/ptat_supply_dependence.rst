@@ -1,0 +1,24 @@
+K moves with process and supply
+===============================
+
+accuracy gave 3.98 % at ss against 3 % (signoff sim, schematic), while tt and ff met it. At 200 uA the code
+was 4 above the typical fit because the slope at ss, 0 C is 0.8 % steeper. An operating-point budget of the PTAT
+core put K at 10.335 at ss, 0 C against 10.403 at tt, 27 C. Two terms dominate. The nfet pair's offset moves
+from -0.09 mV to +0.16 mV over the corners (0.33 % of K), and the measured delta-VBE is 0.2 % low at ss. The
+offset comes from the core's two branches: their cascode drains differ by 0.33 V that follow VDD, and in weak
+inversion the lvt devices' drain-induced barrier lowering turns a few millivolts at the mirror drains into
+0.4 % of current.
+
+Three changes were tried, each with ptat_start and the K budget at tt, ss and ff:
+
+1. Pfet mirror and cascodes of w=192, l=8. K spread fell to -0.31 % at ss, 0 C and +0.25 % at ff, 70 C, but
+   the larger gates made VPTAT overshoot to 1.5 V on the fast supply ramp and ptat_start rose to 53.6 us at tt
+   and 63.5 us at ss.
+2. The same with a stronger start-up (w=4, l=0.5 and a 20 um kick plate) or a weaker one (w=0.42, l=4). The
+   strong one gave 57 us at tt, and the weak one 164 us at ss.
+3. Long cascodes alone (w=192, l=8), with start-up devices of l=1 and l=2, and long devices with 10 pF instead
+   of 20 pF on VPTAT. K spread was -0.43 % and +0.39 %, and ptat_start stayed at 50 to 72 us at ss.
+
+The committed core is the one without these changes, so ptat_startup holds and accuracy at ss stays open. A
+start-up that ends its kick as soon as the core conducts, so that longer mirror devices don't overshoot, is the
+next step.
