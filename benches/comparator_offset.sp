@@ -7,10 +7,10 @@
 vdd VDD_SOURCE 0 {vdd}
 rdd VDD_SOURCE VDD 2
 
-* input ramp, -3 mV to +3 mV and back around 0.83 V
+* input ramp, -2 mV to +2 mV and back around 0.83 V
 * Each strobe sees a step of 20 uV.
 * Both outputs rise together while the latch resolves, so each decision is read late in its strobe.
-vdiff DIFF 0 pwl(0 -3m 300u 3m 600u -3m)
+vdiff DIFF 0 pwl(0 -2m 200u 2m 400u -2m)
 epos INP_SOURCE 0 value={0.83 + v(DIFF)/2}
 eneg INN_SOURCE 0 value={0.83 - v(DIFF)/2}
 rinp INP_SOURCE INP 1k
@@ -28,8 +28,8 @@ xdut VDD 0 INP INN CLK OUTP OUTN comparator
 
 .control
 save v(DIFF) v(OUTP) v(OUTN) i(vdd)
-tran 10n 600u
-meas tran idd_mean avg i(vdd) from=1u to=600u
+tran 10n 400u
+meas tran idd_mean avg i(vdd) from=1u to=400u
 let comparator_ua = -1e6*idd_mean
 print comparator_ua
 
@@ -39,17 +39,17 @@ let outputs = v(OUTP) - v(OUTN)
 let up_v = 1
 let down_v = 1
 let strobe = 2
-while strobe < 600
+while strobe < 400
   let index = 100*strobe + 95
   if up_v > 0.5
-    if strobe < 300
+    if strobe < 200
       if outputs[index] > 0
         let up_v = v(DIFF)[index]
       end
     end
   end
   if down_v > 0.5
-    if strobe >= 300
+    if strobe >= 200
       if outputs[index] < 0
         let down_v = v(DIFF)[index]
       end

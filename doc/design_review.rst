@@ -21,13 +21,14 @@ First review
        so IN carries over 6 pF and the 10 nA bandwidth at 70 C falls to 8 to 9.5 kHz.
      - breaks bandwidth_10n
      - Each pair has its own n-well tied to its common source, which bootstraps the gate. IN is budgeted at 5.2 pF.
-     - bandwidth_10n at every corner, and ``c_in_pf`` of the bandwidth bench
+     - bandwidth_10n and input_capacitance (``c_in_pf`` of the bandwidth bench) at every corner
    * - At 10 nA and 200 uA each pair is over 90 % steered, so the balance tanh(x2) = (ITAIL1/ITAIL2) tanh(x1)
        magnifies a tail-ratio error 10 to 20 times, and the loop gain falls by about 20 dB.
      - breaks accuracy_10n and accuracy
      - Both tails come from one cascoded mirror. The pairs were later rearranged so that neither is steered (second
        review, case 1).
-     - dda_gain_error (DDA sweep over IN - REF of plus and minus 0.15 V at three corners), accuracy rows
+     - dda_gain_error and dda_loop_gain_ends (DDA sweep over IN - REF of plus and minus 0.15 V at three corners),
+       dda_loop_gain, accuracy rows
    * - With the wells at VDD the pairs sit at REF and at VR, their slope factors differ by a margin that moves with
        temperature, and G drifts 0.9 to 1.6 % over 0 to 70 C.
      - breaks slope_drift
@@ -65,7 +66,7 @@ First review
        within 0.5 LSB.
      - false datasheet claim
      - The first good code after IIN = 0 is stated as the third conversion.
-     - ``make crossings`` (IIN = 0, then 10 nA, at 0 and 70 C), recorded in doc/crossings.rst
+     - ``make crossings`` (IIN = 0, then 10 nA, at 0 and 70 C), recorded in ``doc/crossings.rst``
    * - The pnp's reverse Early voltage makes the law about 1.5 % steeper, so K of 10.25 gives 233.5 codes a decade.
      - little room for offset at the low end
      - 230 codes a decade measured at tt, 27 C, set by the PTAT resistor ratio.
