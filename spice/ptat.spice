@@ -40,20 +40,24 @@ xrp4 rp3 rp4 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xrp5 rp4 pcasc VSS sky130_fd_pr__res_high_po w=1.41 l=117
 
 * pfet mirror, core branches
-xp1 pdrain1 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc1 ncasc pcasc pdrain1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xp2 pdrain2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc2 pgate pcasc pdrain2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* Long devices, because in weak inversion DIBL turns the branches' drain difference, which follows VDD, into K.
+xp1 pdrain1 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
+xpc1 ncasc pcasc pdrain1 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
+xp2 pdrain2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
+xpc2 pgate pcasc pdrain2 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
 
-* pfet mirror, outputs
-xp3 pdrain3 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc3 VPTAT pcasc pdrain3 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xp4 pdrain4 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc4 IB1 pcasc pdrain4 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xp5 pdrain5 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc5 IB2 pcasc pdrain5 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xp6 pdrain6 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* pfet mirror, VPTAT output, long like the core branches
+xp3 pdrain3 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
+xpc3 VPTAT pcasc pdrain3 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 ps=385.16
+* pfet mirror, bias outputs
+* Short devices, since four times the gate area on pgate and pcasc slows the core's loop to 9 us.
+* W of 82 rather than 96 offsets the short devices' lower threshold, within 9 % of the core current.
+xp4 pdrain4 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xpc4 IB1 pcasc pdrain4 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xp5 pdrain5 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xpc5 IB2 pcasc pdrain5 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xp6 pdrain6 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 
 * R2, nine units and a trim string
 * To trim K, short a segment by giving both its ends the segment's upper node, or restore it.
@@ -75,10 +79,12 @@ xr2t3 trim3 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
 xr2t4 trim3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
 
 * start-up, kick node charged from VDD by its capacitor
-* The kick pulls pgate down until the running core turns on xsense, which discharges it to emit1.
+* The kick pulls pgate and pcasc down until the running core turns on xsense, which discharges it to emit1.
+* Pull both gates, because pcasc lags pgate through its string and a pgate pulled alone overshoots.
 * Nothing flows once it is discharged, and its junction leakage of pA droops it by under 1 mV over a 100 us ramp.
 xkick VDD kick sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xstart pgate kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartcasc pcasc kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense kick ngate emit1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling, 20 pF from four plates
