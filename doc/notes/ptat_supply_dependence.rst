@@ -19,6 +19,9 @@ Three changes were tried, each with ptat_start and the K budget at tt, ss and ff
 3. Long cascodes alone (w=192, l=8), with start-up devices of l=1 and l=2, and long devices with 10 pF instead
    of 20 pF on VPTAT. K spread was -0.43 % and +0.39 %, and ptat_start stayed at 50 to 72 us at ss.
 
-The committed core is the one without these changes, so ptat_startup holds and accuracy at ss stays open. A
-start-up that ends its kick as soon as the core conducts, so that longer mirror devices don't overshoot, is the
-next step.
+A fourth change kept the long devices only where K depends on them: both core branches and the VPTAT leg
+(w=192, l=8). The three bias legs stay short (w=82, l=4), and a second start-up device pulls the pfet cascode
+gate from the same kick as the mirror gate. K then spreads by -0.31 % at ss, 0 C and +0.25 % at ff, 70 C
+(operating point), and ptat_start gave 38.5 us at tt, 46.1 us at ss and 33.8 us at ff (signoff sim). The short
+bias legs deliver 4 to 8 % more than the core current, more when cold. The block benches bias their blocks
+from their own sources and don't see this, but the whole-circuit rows run with it. accuracy then gave 1.22 % at tt, 2.23 % at ss and 1.15 % at ff (signoff sim, schematic).
