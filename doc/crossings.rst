@@ -25,7 +25,7 @@ fractional code stays within 0.5 LSB of the last.
      - 0, 14, 14, 14, 14, 14
      - second
 
-The datasheet states the third conversion after IIN = 0 as the first good one. Source: schematic, ``signoff sim
+The first good code after IIN = 0 is therefore stated as the third conversion. Source: schematic, ``signoff sim
 signoff/burdenlog.toml recovery --corner tt --at temp=0,70`` on the commit that added this file.
 
 Not run yet
