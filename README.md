@@ -35,7 +35,36 @@ the layouts, the planted faults and the datasheet), is listed in `signoff/pendin
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the CI run of commit 1db72c6 (`signoff run
+signoff/burdenlog.toml` inside `.ci/run`), and the simulations are deterministic, so later runs of the same
+circuits give the same figures. A figure in bold is not met and is listed in
+`signoff/pending`. Rows that the specification states at tt alone have no ss or ff figure.
+
+| Row | Bench | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|---|
+| function_typical, function | steps | at most 4 LSB | 0.59 | 0.67 | 1.15 | LSB |
+| accuracy_10n | accuracy_low | at most 6 % | 1.36 | 3.31 | 0.62 | % |
+| accuracy | accuracy | at most 3 % | 1.22 | 2.23 | 1.15 | % |
+| slope_drift | slope | at most 0.6 % | 0.041 | 0.147 | 0.113 | % |
+| bandwidth_10n (70 C) | bandwidth | at least 10 kHz | 24.7 | 23.0 | 26.6 | kHz |
+| supply_current | supply | at most 40 uA | 33.5 |  |  | uA |
+| dda_stability | dda_loop | at least 60 deg | 80.4 | 91.3 | 68.3 | deg |
+| refbuf_stability | refbuf_loop | at least 60 deg | 82.8 | 83.4 | 81.9 | deg |
+| ptat_startup | ptat_start | at most 50 us | 38.5 | 46.1 | 33.8 | us |
+| fit_current | fit_check | at most 0.1 LSB | 0.0001 |  |  | LSB |
+| accuracy_10n_stretch (stretch, unmet at ss) | accuracy_low | at most 3 % | 1.36 | **3.31** | 0.62 | % |
+| dda_gain_error | dda_sweep | at most 0.1 % | 0.0036 | 0.0076 | 0.0124 | % |
+| dda_loop_gain | dda_loop | at least 80 dB | 93.4 | 95.7 | 88.0 | dB |
+| dda_loop_gain_ends | dda_sweep | at least 80 dB | 92.6 | 95.3 | 85.5 | dB |
+| input_capacitance (70 C) | bandwidth | at most 5.2 pF | 2.28 | 2.32 | 2.25 | pF |
+| cdac_settling | cdac_settle | at most 0.1 LSB | 0.0012 | 0.0100 | 0.0029 | LSB |
+| mismatch_1u (worst of 30 samples) | mismatch | at most 8 % | 4.23 | | | % |
+| dda_offset (sigma of 30 samples) | dda_offset | at most 0.39 mV | **0.429** | | | mV |
+| comparator_offset (sigma of 30 samples) | comparator_offset | at most 0.48 mV | 0.365 | | | mV |
+| logic_reset | sar_reset (RTL in Icarus) | 0 unknown outputs | 0 | | | |
+
+model_agreement, logic_bench and the logic's flow rows have no bench yet and are pending. The crossings
+outside CI, among them the recovery from IIN = 0, are in `doc/crossings.rst`.
 
 ## Set-up and use
 
@@ -52,7 +81,8 @@ Run the tests (unit tests of the measurement code, then `signoff run` on every c
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. On this machine (8 cores) the
+whole of `.ci/run` took 588 s on a clean clone with an empty HOME.
 
 ## Layout of the project
 
