@@ -35,7 +35,7 @@ the layouts, the planted faults and the datasheet), is listed in `signoff/pendin
 
 ## Results
 
-The figures below come from the schematic, in the CI run of commit 1db72c6 (`signoff run
+The figures below come from the schematic, in the CI run of commit 620d1f1 (`signoff run
 signoff/burdenlog.toml` inside `.ci/run`), and the simulations are deterministic, so later runs of the same
 circuits give the same figures. A figure in bold is not met and is listed in
 `signoff/pending`. Rows that the specification states at tt alone have no ss or ff figure.
@@ -82,7 +82,7 @@ Run the tests (unit tests of the measurement code, then `signoff run` on every c
     make test
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. On this machine (8 cores) the
-whole of `.ci/run` took 588 s on a clean clone with an empty HOME.
+whole of `.ci/run` took 566 s on a clean clone with an empty HOME.
 
 ## Layout of the project
 
