@@ -12,4 +12,5 @@ while the latch was still deciding.
 The large pair now sits in a resistively loaded preamplifier with a gain of about 5.5, biased continuously at
 about 0.8 uA, and the StrongARM behind it has a pair of 8 um2 a device. The top plates now see only the
 preamplifier's steady gate charge. Every decision of a 100 nA conversion at tt was then correct (hand run of
-the whole circuit, schematic), and the steps bench at tt gave 0.49 LSB against the fit.
+the whole circuit, schematic), and the steps bench at tt gave 0.49 LSB against the fit. The preamplifier was
+later enlarged to meet its offset budget.
