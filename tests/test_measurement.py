@@ -114,6 +114,14 @@ def test_measured_points_need_both_currents(tmp_path):
         measured_points(folder, (folder / "run.log").read_text())
 
 
+def test_clipped_fit_point_fails(tmp_path):
+    print("a fit point beyond the low end must fail")
+    folder = run_folder(tmp_path, [-20.0, 790.7], raw=["raw data=run_0 iin=1e-07 conversion=0",
+                                                       "raw data=run_0 iin=0.0001 conversion=1"])
+    with pytest.raises(ValueError, match="clipped"):
+        measured_points(folder, (folder / "run.log").read_text())
+
+
 def test_worst_error_in_both_orders():
     print("the worst error is found whichever point comes first")
     fit = Fit(330.0, 230.0, 1.4e-6)

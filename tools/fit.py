@@ -55,6 +55,8 @@ def measured_points(folder, log_text):
     """Fractional codes at 100 nA and 100 uA from a run of the fit bench."""
     codes = {}
     for point, result in conversion.point_conversions(folder, log_text):
+        if result.clipped:
+            raise ValueError(f"the fit point at {point['iin']:g} A clipped at code {result.code}")
         codes[point["iin"]] = result.fractional
     if not all(any(math.isclose(current, wanted, rel_tol=1e-6) for current in codes) for wanted in (LOW, HIGH)):
         raise ValueError(f"the fit bench must convert {LOW:g} and {HIGH:g} A, not {sorted(codes)}")
