@@ -4,10 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/burdenlog.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAR := build/sar/burdenlog_sar_cosim.so
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar setup test unit signoff convert fit crossings clean
+.PHONY: all sar layout setup test unit signoff convert fit crossings clean
 
-all: sar
+all: sar layout
 
 sar: $(SAR)
 
@@ -19,6 +21,15 @@ $(SAR): rtl/burdenlog_sar.sv rtl/burdenlog_sar_cosim.sv
 	cp rtl/burdenlog_sar_cosim.sv build/sar/burdenlog_sar_cosim.v
 	cp rtl/burdenlog_sar.sv build/sar/burdenlog_sar.sv
 	cd build/sar && ngspice vlnggen -- -Wall burdenlog_sar_cosim.v burdenlog_sar.sv > vlnggen.log 2>&1 || { tail -30 vlnggen.log; exit 1; }
+	test -f $@
+
+# each script draws its block and writes build/layout/CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@echo "drawing $*"
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -30 $*.log; exit 1; }
 	test -f $@
 
 setup:
