@@ -35,8 +35,4 @@ xref12 VSS VSS REF sky130_fd_pr__pnp_05v5_W3p40L3p40
 xref13 VSS VSS REF sky130_fd_pr__pnp_05v5_W3p40L3p40
 xref14 VSS VSS REF sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* wire loads
-cwire_in IN VSS 20f
-cwire_ref REF VSS 20f
-
 .ends logcore
