@@ -1,18 +1,18 @@
 * comparator offset and hysteresis
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
+.param vdd=1.8 cm=0.83
 .include ../spice/comparator.spice
 
 * supply
 vdd VDD_SOURCE 0 {vdd}
 rdd VDD_SOURCE VDD 2
 
-* input ramp, -2 mV to +2 mV and back around 0.83 V
+* input ramp, -2 mV to +2 mV and back around the common mode
 * Each strobe sees a step of 20 uV.
 * Both outputs rise together while the latch resolves, so each decision is read late in its strobe.
 vdiff DIFF 0 pwl(0 -2m 200u 2m 400u -2m)
-epos INP_SOURCE 0 value={0.83 + v(DIFF)/2}
-eneg INN_SOURCE 0 value={0.83 - v(DIFF)/2}
+epos INP_SOURCE 0 value={cm + v(DIFF)/2}
+eneg INN_SOURCE 0 value={cm - v(DIFF)/2}
 rinp INP_SOURCE INP 1k
 rinn INN_SOURCE INN 1k
 

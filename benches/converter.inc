@@ -25,12 +25,12 @@ rrst rst_source rst 50
 aread [rst comp clk] [rst_d comp_d clk_d] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=2n fall_delay=2n
 asar [rst_d comp_d clk_d] [done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d strobe_d sample_top_d sample_d] sar_logic
++ dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d precharge_d strobe_d sample_top_d sample_d] sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/sar/burdenlog_sar_cosim.so"
 
 * logic outputs into the IP's input inverters
-adrive [sample_d sample_top_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d]
-+ [sample sample_top strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0] drive_bridge
+adrive [sample_d sample_top_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d]
++ [sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0] drive_bridge
 .model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * result probes
@@ -38,4 +38,4 @@ aprobe [done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d c
 + [done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] drive_bridge
 
 * converter
-xdut vdda 0 iin iref vmid sample sample_top strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 comp burdenlog
+xdut vdda 0 iin iref vmid sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 comp burdenlog

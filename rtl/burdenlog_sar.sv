@@ -7,6 +7,7 @@ module burdenlog_sar (
     output logic       sample,
     output logic       sample_top,
     output logic       strobe,
+    output logic       precharge,
     output logic [9:0] dp,
     output logic [9:0] code,
     output logic       done
@@ -100,7 +101,14 @@ module burdenlog_sar (
         end
     end
 
-    // hold the trial on the bottom plates until the next track phase
-    assign dp = bottom_release ? trial : 10'd0;
+    // precharge the arrays in the half cycle before tracking
+    // The result is already loaded, so the plates leave the code pattern for levels near VA and VR and
+    // the tracking phase draws little charge from the amplifier and the VR follower.
+    assign precharge = bottom_release && (count == LAST);
+
+    // hold the trial on the bottom plates until the precharge
+    // DP keeps the precharge pattern through tracking and moves only at the sampling edge, where the DAC's
+    // break-before-make covers it. A DP edge together with the SAMPLE edge let the trial gates glitch.
+    assign dp = (bottom_release && !precharge) ? trial : 10'h3ff;
 
 endmodule

@@ -2,12 +2,13 @@
 
 module burdenlog_sar_cosim (
     input  logic [2:0]  in_bits,
-    output logic [23:0] out_bits
+    output logic [24:0] out_bits
 );
 
     logic       sample;
     logic       sample_top;
     logic       strobe;
+    logic       precharge;
     logic [9:0] dp;
     logic [9:0] code;
     logic       done;
@@ -19,11 +20,12 @@ module burdenlog_sar_cosim (
         .sample    (sample),
         .sample_top(sample_top),
         .strobe    (strobe),
+        .precharge (precharge),
         .dp        (dp),
         .code      (code),
         .done      (done)
     );
 
-    assign out_bits = {done, code, dp, strobe, sample_top, sample};
+    assign out_bits = {done, code, dp, precharge, strobe, sample_top, sample};
 
 endmodule

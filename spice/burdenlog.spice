@@ -8,7 +8,7 @@
 .include cdac.spice
 .include comparator.spice
 
-.subckt burdenlog VDDA VSSA IIN IREF VMID SAMPLE SAMPLE_TOP STROBE
+.subckt burdenlog VDDA VSSA IIN IREF VMID SAMPLE SAMPLE_TOP PRECHARGE STROBE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 COMP
 
 * log core
@@ -26,7 +26,7 @@ xpairs VDDA TAIL1 TAIL2 IIN IREF FB VR D1P D1N D2P D2N dda_pairs
 xgain VDDA VSSA IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 
 * converter
-xdac VDDA VSSA VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP
+xdac VDDA VSSA VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP PRECHARGE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
 xcomp VDDA VSSA TOPP TOPN STROBE COMP COMPN comparator
 

@@ -9,6 +9,7 @@ module sar_reset_tb;
     logic       sample;
     logic       sample_top;
     logic       strobe;
+    logic       precharge;
     logic [9:0] dp;
     logic [9:0] code;
     logic       done;
@@ -18,15 +19,15 @@ module sar_reset_tb;
 
     burdenlog_sar dut (
         .clk(clk), .rst_n(rst_n), .comp(comp), .sample(sample), .sample_top(sample_top),
-        .strobe(strobe), .dp(dp), .code(code), .done(done)
+        .strobe(strobe), .precharge(precharge), .dp(dp), .code(code), .done(done)
     );
 
     always #500 clk = !clk;
 
     // count outputs that are not 0 or 1
     task automatic check(input string when);
-        logic [23:0] outputs;
-        outputs = {sample, sample_top, strobe, dp, code, done};
+        logic [24:0] outputs;
+        outputs = {sample, sample_top, strobe, precharge, dp, code, done};
         checks = checks + 1;
         if ($isunknown(outputs)) begin
             unknown = unknown + 1;
