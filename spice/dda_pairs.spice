@@ -23,13 +23,4 @@ xref2 D2N REF TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=24 ad=34.8 as
 xref3 D2N REF TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xref4 D2N REF TAIL2 TAIL2 sky130_fd_pr__pfet_01v8_lvt w=120 l=8 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* wire loads
-cwire_in IN VDD 5f
-cwire_fb FB VDD 5f
-cwire_vr VR VDD 5f
-cwire_ref REF VDD 5f
-* each includes its own n-well to substrate, about 2500 um2
-cwire_tail1 TAIL1 VDD 300f
-cwire_tail2 TAIL2 VDD 300f
-
 .ends dda_pairs
