@@ -30,6 +30,14 @@ while point < length(currents)
   let ideal_code = 512 + 1024*(v(VA) - v(VR))/(2*v(VREF))
   let core_mv = 1000*(v(IN) - v(REF))
   let gain = (v(VA) - v(VR))/(v(IN) - v(REF))
+  let dvbe_mv = 1000*(v(xptat.emit1) - v(xptat.emit8))
+  let pair_uv = 1e6*(v(xptat.emit1) - v(xptat.rtop))
+  let r1_mv = 1000*(v(xptat.rtop) - v(xptat.emit8))
+  let buffer_uv = 1e6*(v(VREF) - v(VPTAT))
+  let nd_mv = 1000*(v(xptat.ndrain1) - v(xptat.ndrain2))
+  let pd_mv = 1000*(v(xptat.pdrain1) - v(xptat.pdrain2))
+  echo "nodes nd_mv=$&nd_mv pd_mv=$&pd_mv ngate=$&v(xptat.ngate) pcasc=$&v(xptat.pcasc) pgate=$&v(xptat.pgate) ncasc=$&v(xptat.ncasc) emit1=$&v(xptat.emit1) kick=$&v(xptat.kick)"
+  echo "ptat vptat=$&v(VPTAT) dvbe_mv=$&dvbe_mv pair_uv=$&pair_uv r1_mv=$&r1_mv buffer_uv=$&buffer_uv"
   echo "point iin=$&current code=$&ideal_code core_mv=$&core_mv gain=$&gain vref=$&v(VREF) vr=$&v(VR) va=$&v(VA)"
   destroy all
   let point = point + 1

@@ -2,21 +2,40 @@
 
 .subckt ptat VDD VSS VPTAT IB1 IB2 IB3
 
-* delta-VBE pair, 1 : 8 in a 3 x 3 centroid
-* Rows are listed top to bottom, so xq5 is the single unit at the centre.
+* delta-VBE pair, 1 : 24 in a 5 x 5 centroid
+* Rows are listed top to bottom, so xq13 is the single unit at the centre.
+* A ratio of 24 rather than 8 makes the nfet pair's offset, which follows the cascode drains, 1.5 times
+* smaller against delta-VBE.
 xq1 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq3 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq4 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq5 VSS VSS emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq5 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq6 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq7 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq8 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq9 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq10 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq11 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq12 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq13 VSS VSS emit1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq14 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq15 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq16 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq17 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq18 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq19 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq20 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq21 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq22 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq23 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq24 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq25 VSS VSS emit8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* R1, two 27.2 kOhm units
+* R1, three 27.2 kOhm units
 xr1a rtop r1mid VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr1b r1mid emit8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr1b r1mid r1low VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xr1c r1low emit8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 
 * nfet pair holds emit1 and rtop equal
 * long and wide for a low VGS and little offset
@@ -63,7 +82,7 @@ xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 a
 * To trim K, short a segment by giving both its ends the segment's upper node, or restore it.
 * Each segment in the string adds its share of R2 to K: t1 5.1 %, t2 2.6 %, t3 1.35 %, t4 0.72 %.
 * The code slope moves by the opposite share, 2.3 codes a decade for each 1 % of K.
-* t3 is shorted here for 230 codes a decade at tt, 27 C.
+* t2 and t4 are shorted here for 230 codes a decade at tt, 27 C.
 xr2n1 VPTAT r2n1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n2 r2n1 r2n2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n3 r2n2 r2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
@@ -74,9 +93,9 @@ xr2n7 r2n6 r2n7 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n8 r2n7 r2n8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2n9 r2n8 trim1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
 xr2t1 trim1 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=58.5
-xr2t2 trim2 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
-xr2t3 trim3 trim3 VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
-xr2t4 trim3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
+xr2t2 trim2 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
+xr2t3 trim2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
+xr2t4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
 
 * start-up, kick node charged from VDD by its capacitor
 * The kick pulls pgate and pcasc down until the running core turns on xsense, which discharges it to emit1.
