@@ -24,7 +24,10 @@ xloadn INN 0 sky130_fd_pr__cap_mim_m3_1 w=36.65 l=36.65
 vclk CLK_SOURCE 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk CLK_SOURCE CLK 50
 
-xdut VDD 0 INP INN CLK OUTP OUTN comparator
+* bias from the PTAT core, 1 uA
+ibias VDD IBIAS dc 1u
+
+xdut VDD 0 IBIAS INP INN CLK OUTP OUTN comparator
 
 .control
 save v(DIFF) v(OUTP) v(OUTN) i(vdd)

@@ -8,17 +8,19 @@
 * slow supply ramp, 100 us
 vsupply_slow SUPPLY_SLOW 0 pwl(0 0 100u {vdd})
 rsupply_slow SUPPLY_SLOW VDD_SLOW 10
-xptat_slow VDD_SLOW 0 VPTAT_SLOW IB1_SLOW IB2_SLOW IB3_SLOW ptat
+xptat_slow VDD_SLOW 0 VPTAT_SLOW IB1_SLOW IB2_SLOW IB3_SLOW IB4_SLOW ptat
 xgain_slow IB1_SLOW IB1_SLOW 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xvr_slow IB3_SLOW IB3_SLOW 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcomp_slow IB4_SLOW IB4_SLOW 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrefbuf_slow VDD_SLOW 0 IB2_SLOW VPTAT_SLOW VREF_SLOW refbuf
 
 * fast supply ramp, 1 us
 vsupply_fast SUPPLY_FAST 0 pwl(0 0 1u {vdd})
 rsupply_fast SUPPLY_FAST VDD_FAST 10
-xptat_fast VDD_FAST 0 VPTAT_FAST IB1_FAST IB2_FAST IB3_FAST ptat
+xptat_fast VDD_FAST 0 VPTAT_FAST IB1_FAST IB2_FAST IB3_FAST IB4_FAST ptat
 xgain_fast IB1_FAST IB1_FAST 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xvr_fast IB3_FAST IB3_FAST 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcomp_fast IB4_FAST IB4_FAST 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrefbuf_fast VDD_FAST 0 IB2_FAST VPTAT_FAST VREF_FAST refbuf
 
 * thermal voltage at the run's temperature

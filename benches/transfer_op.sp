@@ -14,7 +14,8 @@ vdd VDD 0 {vdd}
 iin 0 IN dc 1u
 iref 0 REF dc 1.4u
 xlog IN REF 0 logcore
-xptat VDD 0 VPTAT IB1 IB2 IB3 ptat
+xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
+xcompbias IB4 IB4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xrefbuf VDD 0 IB2 VPTAT VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs

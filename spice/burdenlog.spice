@@ -15,7 +15,7 @@
 xlog IIN IREF VSSA logcore
 
 * bias and references
-xptat VDDA VSSA VPTAT IB1 IB2 IB3 ptat
+xptat VDDA VSSA VPTAT IB1 IB2 IB3 IB4 ptat
 xrefbuf VDDA VSSA IB2 VPTAT VREF refbuf
 
 * VR follows REF so both DDA pairs stay balanced
@@ -28,6 +28,6 @@ xgain VDDA VSSA IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 * converter
 xdac VDDA VSSA VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP PRECHARGE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
-xcomp VDDA VSSA TOPP TOPN STROBE COMP COMPN comparator
+xcomp VDDA VSSA IB4 TOPP TOPN STROBE COMP COMPN comparator
 
 .ends burdenlog

@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator VDD VSS INP INN CLK OUTP OUTN
+.subckt comparator VDD VSS IBIAS INP INN CLK OUTP OUTN
 
 * clock input and driver
 xclkin CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -8,12 +8,13 @@ xclkip CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xclkdn CLKI CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclkdp CLKI CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preamplifier tail, about 1 uA over the 0.7 to 1 V common mode
-* It runs without a bias input and isolates the top plates from the StrongARM's inversion charge.
-xrpt1 PTAIL rpt1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrpt2 rpt1 rpt2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrpt3 rpt2 rpt3 VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrpt4 rpt3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* bias input, same diode as every other receiver of a PTAT current
+xnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* preamplifier tail, 1 uA from the PTAT core
+* A resistor tail lost half its current at the 0.62 V common mode of ss and 200 uA, and the gain with it.
+* Wide enough to stay saturated with 0.1 V across it at that common mode.
+xpt PTAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * preamplifier pair, 320 um2 a device for 0.19 mV a device with the kit's 3.36 mV um
 xpap PREN INP PTAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58

@@ -1,6 +1,6 @@
 * ptat
 
-.subckt ptat VDD VSS VPTAT IB1 IB2 IB3
+.subckt ptat VDD VSS VPTAT IB1 IB2 IB3 IB4
 
 * delta-VBE pair, 1 : 24 in a 5 x 5 centroid
 * Rows are listed top to bottom, so xq13 is the single unit at the centre.
@@ -77,6 +77,8 @@ xp5 pdrain5 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as
 xpc5 IB2 pcasc pdrain5 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 xp6 pdrain6 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xp7 pdrain7 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xpc7 IB4 pcasc pdrain7 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 
 * R2, nine units and a trim string
 * To trim K, short a segment by giving both its ends the segment's upper node, or restore it.

@@ -10,6 +10,7 @@ BITS = 10
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
+PRECHARGE_TO_VMID = {("n", BITS - 1)}
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "cdac.spice")
 
 
@@ -76,10 +77,11 @@ def array(side, top, sample_input, one, zero):
         if bit is None:
             lines.append(mos(f"{side}z{label}", node, "TEN", "VSS", "VSS", NFET, width_n, 0.15))
         else:
-            high_gate = "ONE9N" if (side, bit) == ("n", BITS - 1) else one[bit]
+            to_vmid = (side, bit) in PRECHARGE_TO_VMID
+            high_gate = f"ONE{bit}{side.upper()}" if to_vmid else one[bit]
             lines.append(mos(f"{side}h{label}", node, high_gate, high, "VSS", NFET, width_n, 0.15))
             lines.append(mos(f"{side}l{label}", node, zero[bit], low, "VSS", NFET, width_n, 0.15))
-            if (side, bit) == ("n", BITS - 1):
+            if to_vmid:
                 lines.append(mos(f"{side}m{label}", node, "PREB", "VMID", "VDD", PFET, width_p, 0.15,
                                  "pmos passes 1.2 V with 1.2 V of drive"))
         lines.append(f"cwire_{node.lower()} {node} VSS {5 + units}f  $ 5 fF plus 1 fF a unit")
@@ -134,9 +136,10 @@ def build():
     lines.append("")
     lines.append("* precharge")
     lines.append("* The logic sets every DP bit while PRECHARGE is high, which puts the P array on VREF, near VA at")
-    lines.append("* the low end. The N array's MSB goes to VMID instead of VSS, so the N array averages VMID / 2,")
-    lines.append("* near VR. Tracking then draws a fifth of the charge from VA and VR that the code pattern would.")
-    lines += nor3("gonen", "ONE9N", f"DPB{BITS - 1}", "TENB", "PREI")
+    lines.append("* the low end. The N array goes to VSS with its MSB on VMID, so it averages VMID / 2, near VR.")
+    lines.append("* Tracking then takes little charge from the amplifier and the VR follower.")
+    for side, bit in sorted(PRECHARGE_TO_VMID):
+        lines += nor3(f"gone{bit}{side}", f"ONE{bit}{side.upper()}", f"DPB{bit}", "TENB", "PREI")
 
     lines.append("")
     lines.append("* top plates to VMID")
