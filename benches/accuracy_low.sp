@@ -9,9 +9,11 @@ set wr_singlescale
 set wr_vecnames
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn)
-tran 20n 100.2u
+
+* judge the third conversion, because the first one after the operating point misses the tracking kick
+tran 20n 150.2u
 wrdata accuracy_low v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=accuracy_low iin=1e-08 conversion=1"
+echo "raw data=accuracy_low iin=1e-08 conversion=2 previous=1"
 .endc
 .end

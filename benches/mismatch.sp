@@ -9,9 +9,9 @@ set wr_singlescale
 set wr_vecnames
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn)
-tran 20n 50.2u
+tran 20n 100.2u
 wrdata mismatch v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=mismatch iin=1e-06 conversion=0"
+echo "raw data=mismatch iin=1e-06 conversion=1 previous=0"
 .endc
 .end

@@ -2,7 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter.inc
 
-iin 0 iin dc 100n
+* 100 nA for three conversions, then 100 uA from 0.5 us after the third one samples
+iin 0 iin pwl(0 100n 117.5u 100n 118.5u 100u)
 
 .control
 set wr_singlescale
@@ -10,25 +11,21 @@ set wr_vecnames
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn)
 compose temperatures values 0 27 70
-compose currents values 100n 100u
 let place = 0
 while place < length(temperatures)
   let temperature = temperatures[place]
-  let point = 0
-  while point < length(currents)
-    let current = currents[point]
-    let index = 10 * place + point
-    * reset first, since d_cosim runs its logic only in the first transient otherwise
-    reset
-    option temp = $&temperature
-    alter iin dc = $&current
-    tran 20n 100.2u
-    wrdata slope_$&index v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
-    + v(code2) v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-    echo "raw data=slope_$&index iin=$&current conversion=1 temp=$&temperature"
-    destroy all
-    let point = point + 1
-  end
+
+  * Set the temperature after the reset, which would drop it. The reset also leaves the logic undriven in the
+  * first conversion of every later transient (code 0), so each current is judged on its second conversion
+  * after that one.
+  reset
+  option temp = $&temperature
+  tran 20n 250.2u
+  wrdata slope_$&place v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
+  + v(code2) v(code1) v(code0) v(xdut.topp) v(xdut.topn)
+  echo "raw data=slope_$&place iin=1e-07 conversion=2 previous=1 temp=$&temperature"
+  echo "raw data=slope_$&place iin=0.0001 conversion=4 previous=3 temp=$&temperature"
+  destroy all
   let place = place + 1
 end
 .endc

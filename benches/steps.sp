@@ -13,8 +13,8 @@ save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(co
 tran 20n 350.2u
 wrdata steps v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=steps iin=1e-06 conversion=2"
-echo "raw data=steps iin=1e-05 conversion=4"
-echo "raw data=steps iin=0.0001 conversion=6"
+echo "raw data=steps iin=1e-06 conversion=2 previous=1"
+echo "raw data=steps iin=1e-05 conversion=4 previous=3"
+echo "raw data=steps iin=0.0001 conversion=6 previous=5"
 .endc
 .end

@@ -10,8 +10,10 @@ from tools.fit import Fit, measured_points, read, staleness, write
 
 
 def run_folder(tmp_path, inputs, name="run_0", raw=None, **options):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / name).write_text(ideal_run(inputs, **options))
-    lines = raw or [f"raw data={name} iin=1e-06 conversion={index}" for index in range(len(inputs))]
+    lines = raw or [f"raw data={name} iin=1e-06 conversion={index} previous={index - 1}"
+                    for index in range(1, len(inputs))]
     (tmp_path / "run.log").write_text("ngspice output\n" + "\n".join(lines) + "\n")
     return tmp_path
 
@@ -103,23 +105,63 @@ def test_missing_fit_file_fails(tmp_path):
         read(tmp_path / "absent.txt")
 
 
+FIT_LINES = ["raw data=run_0 iin=1e-07 conversion=1 previous=0", "raw data=run_0 iin=0.0001 conversion=3 previous=2"]
+
+
 def test_measured_points_need_both_currents(tmp_path):
     print("the fit bench must hold 100 nA and 100 uA")
-    folder = run_folder(tmp_path, [100.2, 790.7], raw=["raw data=run_0 iin=1e-07 conversion=0",
-                                                       "raw data=run_0 iin=0.0001 conversion=1"])
+    folder = run_folder(tmp_path, [100.4, 100.2, 790.5, 790.7], raw=FIT_LINES)
     low, high = measured_points(folder, (folder / "run.log").read_text())
     assert low == (100e-9, pytest.approx(99.7, abs=0.01)) and high == (100e-6, pytest.approx(790.2, abs=0.01))
-    folder = run_folder(tmp_path, [100.2], raw=["raw data=run_0 iin=1e-07 conversion=0"])
+    folder = run_folder(tmp_path, [100.4, 100.2], raw=FIT_LINES[:1])
     with pytest.raises(ValueError, match="must convert"):
         measured_points(folder, (folder / "run.log").read_text())
 
 
 def test_clipped_fit_point_fails(tmp_path):
     print("a fit point beyond the low end must fail")
-    folder = run_folder(tmp_path, [-20.0, 790.7], raw=["raw data=run_0 iin=1e-07 conversion=0",
-                                                       "raw data=run_0 iin=0.0001 conversion=1"])
+    folder = run_folder(tmp_path, [-20.0, -20.0, 790.5, 790.7], raw=FIT_LINES)
     with pytest.raises(ValueError, match="clipped"):
         measured_points(folder, (folder / "run.log").read_text())
+
+
+def worst_pct(distance_lsb, slope=230.0):
+    return 100 * (10 ** (distance_lsb / slope) - 1)
+
+
+def test_error_pct_known_answer():
+    print("a fractional code 1.5 LSB above the fit is 2 LSB from the far edge of its step, 2.02 % at 230 a decade")
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    point = {"iin": fit.current(330.0)}
+    found = figures.error_pct(point, conversion.Conversion(331, 331.5, 0.4, 1.0), fit)
+    assert found == pytest.approx(worst_pct(2.0), rel=1e-9)
+    assert found == pytest.approx(2.022, abs=1e-3)
+
+
+def test_error_pct_both_signs_take_the_larger():
+    print("a code 2 LSB below the fit counts the same as 2 LSB above, as the larger upward error")
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    point = {"iin": fit.current(330.0)}
+    above = figures.error_pct(point, conversion.Conversion(331, 331.5, 0.4, 1.0), fit)
+    below = figures.error_pct(point, conversion.Conversion(328, 328.5, 0.4, 1.0), fit)
+    assert above == pytest.approx(below, rel=1e-12)
+    assert above > 100 * (1 - 10 ** (-2.0 / 230)) + 1e-3
+
+
+def test_error_pct_sees_past_a_lucky_rounding():
+    print("an integer code that expands exactly to the input still carries its fractional distance")
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    point = {"iin": fit.current(330.0)}
+    lucky = conversion.Conversion(330, 329.55, 0.4, 0.05)
+    assert fit.current(lucky.code) == pytest.approx(point["iin"], rel=1e-12)
+    assert figures.error_pct(point, lucky, fit) == pytest.approx(worst_pct(0.95), rel=1e-9)
+
+
+def test_error_pct_of_a_clipped_code_fails():
+    print("a clipped conversion has no fractional code, so its error must fail")
+    fit = Fit(330.0, 230.0, 1.4e-6)
+    with pytest.raises(ValueError, match="clipped"):
+        figures.error_pct({"iin": 1e-9}, conversion.Conversion(0, 0.0, 0.4, -50.0, clipped=True), fit)
 
 
 def test_worst_error_in_both_orders():
@@ -127,7 +169,7 @@ def test_worst_error_in_both_orders():
     fit = Fit(330.0, 230.0, 1.4e-6)
     near = ({"iin": fit.current(330.0)}, conversion.Conversion(330, 329.5, 0.4, 0.5))
     far = ({"iin": fit.current(330.0) * 1.03}, conversion.Conversion(330, 329.5, 0.4, 0.5))
-    expected = 100 * (1 - 1 / 1.03)
+    expected = worst_pct(230 * math.log10(1.03) + 1.0)
     assert figures.worst_error([near, far], fit) == pytest.approx(expected)
     assert figures.worst_error([far, near], fit) == pytest.approx(expected)
 
@@ -161,7 +203,7 @@ def test_slope_drift_needs_27c():
 
 
 def test_garbled_raw_line_fails(tmp_path):
-    folder = run_folder(tmp_path, [300.3], raw=["raw data=run_0 iin=abc conversion=0"])
+    folder = run_folder(tmp_path, [300.3, 300.3], raw=["raw data=run_0 iin=abc conversion=1 previous=0"])
     with pytest.raises(ValueError, match="garbled"):
         conversion.point_conversions(folder, (folder / "run.log").read_text())
 
@@ -173,7 +215,7 @@ def test_no_raw_line_fails(tmp_path):
 
 
 def test_missing_data_file_fails(tmp_path):
-    folder = run_folder(tmp_path, [300.3], raw=["raw data=absent iin=1e-6 conversion=0"])
+    folder = run_folder(tmp_path, [300.3], raw=["raw data=absent iin=1e-6 conversion=1 previous=0"])
     with pytest.raises(FileNotFoundError):
         conversion.point_conversions(folder, (folder / "run.log").read_text())
 
@@ -187,7 +229,7 @@ def test_truncated_data_file_fails(tmp_path):
 
 
 def test_conversion_not_in_run_fails(tmp_path):
-    folder = run_folder(tmp_path, [300.3], raw=["raw data=run_0 iin=1e-6 conversion=3"])
+    folder = run_folder(tmp_path, [300.3], raw=["raw data=run_0 iin=1e-6 conversion=3 previous=2"])
     with pytest.raises(ValueError, match="not conversion 3"):
         conversion.point_conversions(folder, (folder / "run.log").read_text())
 
@@ -215,3 +257,78 @@ def test_first_settled_conversion():
     assert figures.first_settled(recovery_points([13.2, 11.0, 13.1, 13.3, 13.2])) == 2
     with pytest.raises(ValueError, match="three"):
         figures.first_settled(recovery_points([13.0, 13.1]))
+
+
+def judged_after(tmp_path, previous, judged, line=None):
+    folder = run_folder(tmp_path, [previous, judged], raw=[line or "raw data=run_0 iin=1e-6 conversion=1 previous=0"])
+    return conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_predecessor_within_one_lsb_passes_both_sides(tmp_path):
+    print("a predecessor 0.9 LSB below or above the judged conversion passes")
+    for previous in (299.4, 301.2):
+        [(point, result)] = judged_after(tmp_path, previous, 300.3)
+        assert result.fractional == pytest.approx(299.8, abs=0.01)
+        assert point["previous_fractional"] == pytest.approx(previous - 0.5, abs=0.01)
+
+
+def test_predecessor_beyond_one_lsb_fails_both_sides(tmp_path):
+    print("a predecessor 1.2 LSB below or above the judged conversion must fail")
+    for previous in (299.1, 301.5):
+        with pytest.raises(ValueError, match="1 LSB apart"):
+            judged_after(tmp_path, previous, 300.3)
+
+
+def test_dead_predecessor_fails(tmp_path):
+    print("a predecessor with code 0, as a dead conversion after reset reads, must fail")
+    with pytest.raises(ValueError, match="dead"):
+        judged_after(tmp_path, 0.3, 0.6)
+
+
+def test_raw_line_without_predecessor_fails(tmp_path):
+    print("a raw line that names no predecessor must fail")
+    with pytest.raises(ValueError, match="garbled"):
+        judged_after(tmp_path, 300.3, 300.3, "raw data=run_0 iin=1e-6 conversion=1")
+
+
+def test_predecessor_other_than_the_one_before_fails(tmp_path):
+    print("a raw line must name the conversion just before the judged one")
+    folder = run_folder(tmp_path, [300.3, 300.3, 300.3], raw=["raw data=run_0 iin=1e-6 conversion=2 previous=0"])
+    with pytest.raises(ValueError, match="not after 0"):
+        conversion.point_conversions(folder, (folder / "run.log").read_text())
+
+
+def test_first_conversion_cannot_be_judged(tmp_path):
+    print("the first conversion of a run has no predecessor")
+    with pytest.raises(ValueError, match="not conversion -1"):
+        judged_after(tmp_path, 300.3, 300.3, "raw data=run_0 iin=1e-6 conversion=0 previous=-1")
+
+
+def test_fit_point_after_a_far_predecessor_fails(tmp_path):
+    print("a fit point whose predecessor converted another current must fail")
+    folder = run_folder(tmp_path, [100.4, 100.2, 100.4, 790.7], raw=FIT_LINES)
+    with pytest.raises(ValueError, match="1 LSB apart"):
+        measured_points(folder, (folder / "run.log").read_text())
+
+
+def test_recovery_names_no_predecessor(tmp_path):
+    print("the recovery sequence is read from its first conversion without predecessors")
+    folder = run_folder(tmp_path, [5.0, 11.2, 13.1], raw=[f"raw data=run_0 iin=1e-08 conversion={index}"
+                                                          for index in range(3)])
+    judged = conversion.point_conversions(folder, (folder / "run.log").read_text(), predecessors=False)
+    assert [result.code for _, result in judged] == [5, 11, 13]
+
+
+def test_mismatch_figure_at_the_range_ends(tmp_path, monkeypatch, capsys):
+    print("the mismatch benches at 10 nA and 200 uA print the worst-sign error against the committed fit")
+    fit = read()
+    for bench, current in (("mismatch_10n", 1e-8), ("mismatch_200u", 2e-4)):
+        exact = fit.code(current) + 0.5 + 1.5
+        folder = run_folder(tmp_path / bench, [exact - 0.2, exact],
+                            raw=[f"raw data=run_0 iin={current:g} conversion=1 previous=0"])
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        figures.main(["figures", bench])
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        assert float(printed["error_pct"]) == pytest.approx(worst_pct(2.0, fit.slope), abs=1e-4)
+    with pytest.raises(SystemExit):
+        figures.main(["figures", "mismatch_1n"])

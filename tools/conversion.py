@@ -13,6 +13,7 @@ STROBE_BEFORE_DONE = [(31 - 3 * trial) * CYCLE for trial in range(BITS)]
 SETTLED = 20e-9
 CODE_DELAY = 0.5e-6
 RESIDUE_LIMIT = 4.0
+MATCH_LSB = 1.0
 
 RAW = re.compile(r"^raw\s+(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
@@ -105,24 +106,31 @@ def fractional_code(code, trial_volts, final_volts):
     return Conversion(code, code + residue - 0.5, step * 1e3, residue)
 
 
-def conversions(waves):
-    """Every complete conversion in a run, in order."""
+def done_edges(waves):
+    """Times at which DONE rose for a conversion that the run holds whole."""
     high = max(waves.columns["v(done)"])
     if high < 0.9:
         raise ValueError("DONE never rose, so no conversion finished")
-    threshold, found = high / 2, []
-    for done in rising_edges(waves, "v(done)", high / 2):
-        if done + CODE_DELAY > waves.time[-1] or done - STROBE_BEFORE_DONE[0] < waves.time[0]:
-            continue
-        code = sum((waves.at(f"v(code{bit})", done + CODE_DELAY) > threshold) << bit for bit in range(BITS))
-        difference = lambda when: waves.at("v(xdut.topp)", when) - waves.at("v(xdut.topn)", when)
-        trials = [difference(done - before - SETTLED) for before in STROBE_BEFORE_DONE]
-        found.append(fractional_code(code, trials, difference(done - SETTLED)))
-    return found
+    return [done for done in rising_edges(waves, "v(done)", high / 2)
+            if done + CODE_DELAY <= waves.time[-1] and done - STROBE_BEFORE_DONE[0] >= waves.time[0]]
 
 
-def raw_points(log_text):
-    """The 'raw' lines that a deck echoes: which data file, conversion and input current to judge."""
+def conversion_at(waves, done):
+    """The conversion whose DONE rose at the given time."""
+    threshold = max(waves.columns["v(done)"]) / 2
+    code = sum((waves.at(f"v(code{bit})", done + CODE_DELAY) > threshold) << bit for bit in range(BITS))
+    difference = lambda when: waves.at("v(xdut.topp)", when) - waves.at("v(xdut.topn)", when)
+    trials = [difference(done - before - SETTLED) for before in STROBE_BEFORE_DONE]
+    return fractional_code(code, trials, difference(done - SETTLED))
+
+
+def conversions(waves):
+    """Every complete conversion in a run, in order."""
+    return [conversion_at(waves, done) for done in done_edges(waves)]
+
+
+def raw_points(log_text, predecessors=True):
+    """The 'raw' lines that a deck echoes: which data file, conversion, predecessor and input current to judge."""
     points = []
     for line in log_text.split("\n"):
         match = RAW.match(line.strip())
@@ -130,25 +138,58 @@ def raw_points(log_text):
             continue
         fields = dict(FIELD.findall(match[1]))
         try:
-            points.append({"data": fields["data"], "iin": float(fields["iin"]), "conversion": int(fields["conversion"]),
-                           "temp": float(fields.get("temp", "nan"))})
+            point = {"data": fields["data"], "iin": float(fields["iin"]), "conversion": int(fields["conversion"]),
+                     "temp": float(fields.get("temp", "nan"))}
+            if predecessors:
+                point["previous"] = int(fields["previous"])
         except (KeyError, ValueError) as error:
             raise ValueError(f"garbled raw line: {line.strip()!r}") from error
+        if predecessors and point["previous"] != point["conversion"] - 1:
+            raise ValueError(f"conversion {point['conversion']} must be judged after conversion "
+                             f"{point['conversion'] - 1}, not after {point['previous']}: {line.strip()!r}")
+        points.append(point)
     if not points:
         raise ValueError("the deck printed no raw line")
     return points
 
 
-def point_conversions(folder, log_text):
-    """Each raw point with its judged conversion."""
-    cache, judged = {}, []
-    for point in raw_points(log_text):
-        if point["data"] not in cache:
-            cache[point["data"]] = conversions(read_waveforms(Path(folder) / point["data"]))
-        found = cache[point["data"]]
-        if point["conversion"] >= len(found):
-            raise ValueError(f"{point['data']} holds {len(found)} conversions, not conversion {point['conversion']}")
-        judged.append((point, found[point["conversion"]]))
+def check_predecessor(point, previous, result):
+    """Refuse a judged conversion unless the one before it was a real conversion at the same input.
+
+    A dead conversion after a reset reads code 0 with a residue inside the step, unlike an input clipped below
+    the range, and a predecessor more than MATCH_LSB away from the judged conversion was still settling or
+    converted another current.
+    """
+    where = f"{point['data']} conversion {point['conversion']}"
+    if previous.code == 0 and not previous.clipped:
+        raise ValueError(f"{where} follows code 0, a dead conversion, so it follows no real conversion")
+    if abs(result.fractional - previous.fractional) > MATCH_LSB:
+        raise ValueError(f"{where} reads {result.fractional:.3f} after {previous.fractional:.3f}, more than "
+                         f"{MATCH_LSB:g} LSB apart, so it follows no conversion at the same current")
+
+
+def point_conversions(folder, log_text, predecessors=True):
+    """Each raw point with its judged conversion, and with its predecessor checked unless predecessors is False."""
+    edges, cache, judged = {}, {}, []
+
+    def pick(data, index):
+        if data not in edges:
+            waves = read_waveforms(Path(folder) / data)
+            edges[data] = (waves, done_edges(waves))
+        waves, found = edges[data]
+        if not 0 <= index < len(found):
+            raise ValueError(f"{data} holds {len(found)} conversions, not conversion {index}")
+        if (data, index) not in cache:
+            cache[data, index] = conversion_at(waves, found[index])
+        return cache[data, index]
+
+    for point in raw_points(log_text, predecessors):
+        result = pick(point["data"], point["conversion"])
+        if predecessors:
+            previous = pick(point["data"], point["previous"])
+            check_predecessor(point, previous, result)
+            point["previous_code"], point["previous_fractional"] = previous.code, previous.fractional
+        judged.append((point, result))
     return judged
 
 

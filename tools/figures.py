@@ -9,16 +9,31 @@ from . import conversion, fit as fitting
 
 
 def error_pct(point, result, fit):
-    """Error of the current that software expands from the integer code."""
-    return 100 * abs(fit.current(result.code) / point["iin"] - 1)
+    """Worst error of the current that software expands near one point, in percent, never the kinder sign.
+
+    Every input inside a code's step gives that code, so an input near the point can sit up to half an LSB
+    further from the fit than the measured fractional code. The distance |fractional - fit| + 0.5 LSB is turned
+    into a ratio of currents through the fit's slope, and the larger of the high error 10^(e/slope) - 1 and the
+    low error 1 - 10^(-e/slope) is returned. A clipped conversion has no fractional code and raises.
+    """
+    if result.clipped:
+        raise ValueError(f"the conversion at {point['iin']:g} A clipped at code {result.code}, so it has no error")
+    distance = abs(result.fractional - fit.code(point["iin"])) + 0.5
+    high = 10 ** (distance / fit.slope) - 1
+    low = 1 - 10 ** (-distance / fit.slope)
+    return 100 * max(high, low)
 
 
-def report_points(judged, fit):
+def report_points(judged, fit, errors=False):
     for index, (point, result) in enumerate(judged):
         print(f"point_{index}_iin_a = {point['iin']:.6g}")
         print(f"point_{index}_code = {result.code}")
         print(f"point_{index}_fractional_code = {result.fractional:.4f}")
+        if "previous_fractional" in point:
+            print(f"point_{index}_previous_fractional_code = {point['previous_fractional']:.4f}")
         print(f"point_{index}_reconstructed_a = {fit.current(result.code):.6g}")
+        if errors:
+            print(f"point_{index}_error_pct = {error_pct(point, result, fit):.4f}")
 
 
 def worst_error(judged, fit):
@@ -59,24 +74,30 @@ def first_settled(judged, within_lsb=0.5):
     raise ValueError("no conversion settled")
 
 
+ERROR_BENCHES = ("accuracy", "accuracy_low", "mismatch", "mismatch_10n", "mismatch_200u")
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|mismatch|recovery")
+        raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|mismatch|mismatch_10n|"
+                         "mismatch_200u|recovery")
     bench, folder = argv[1], Path(os.environ.get("SIGNOFF_DIR", "."))
-    judged = conversion.point_conversions(folder, (folder / "run.log").read_text())
+    if bench not in ERROR_BENCHES + ("steps", "slope", "recovery"):
+        raise SystemExit(f"no figures for a bench named {bench}")
+
+    # recovery judges every conversion from the start, so it alone names no predecessors
+    judged = conversion.point_conversions(folder, (folder / "run.log").read_text(), predecessors=bench != "recovery")
     fit = fitting.read()
     if bench != "slope":
-        report_points(judged, fit)
+        report_points(judged, fit, errors=bench in ERROR_BENCHES)
     if bench == "steps":
         print(f"code_error_lsb = {worst_code_error(judged, fit):.4f}")
-    elif bench in ("accuracy", "accuracy_low", "mismatch"):
+    elif bench in ERROR_BENCHES:
         print(f"error_pct = {worst_error(judged, fit):.4f}")
     elif bench == "slope":
         print(f"drift_pct = {slope_drift(judged):.4f}")
-    elif bench == "recovery":
-        print(f"first_good_conversion = {first_settled(judged)}")
     else:
-        raise SystemExit(f"no figures for a bench named {bench}")
+        print(f"first_good_conversion = {first_settled(judged)}")
 
 
 if __name__ == "__main__":
