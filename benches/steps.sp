@@ -2,8 +2,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter.inc
 
-* steps with 1 us edges, each judged on its second conversion
-iin 0 iin pwl(0 100n 50.5u 100n 51.5u 1u 150.5u 1u 151.5u 10u 250.5u 10u 251.5u 100u)
+* Each step has 1 us edges and starts 0.5 us after a sampling edge, so the next conversion tracks the new
+* current for its whole tracking phase. The second conversion after each step is judged.
+iin 0 iin pwl(0 100n 17.5u 100n 18.5u 1u 117.5u 1u 118.5u 10u 217.5u 10u 218.5u 100u)
 
 .control
 set wr_singlescale
