@@ -53,9 +53,18 @@ fit: all
 	signoff sim $(CONFIG) fit_check --corner tt
 	$(PYTHON) -m tools.fit write build/signoff/burdenlog.sim.fit_check/spec/fit_check/tt
 
-# recovery from IIN = 0 at both ends of the temperature range, outside CI
+# each block's shortest bench at the crossings of the ranges, and recovery from IIN = 0, outside CI
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_BENCHES := dda_loop dda_sweep refbuf_loop ptat_start cdac_settle comparator_offset bandwidth tracking
+CROSSING_CORNERS := ss ff_low_supply ff_passives_high ss_passives_low
+
 crossings: all
-	signoff sim $(CONFIG) recovery --corner tt --at temp=0,70
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+			--out build/signoff/crossings_$$corner || status=1; \
+	done; \
+	signoff sim $(CONFIG) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ cref REF 0 1p
 xlog IN REF 0 logcore
 
 * reference path and VR follower as in the top level
-xptat VDD 0 VPTAT IB1 IB2 IB3 ptat
+xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
 xrefbuf VDD 0 IB2 VPTAT VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 
@@ -58,6 +58,7 @@ vsampletop SAMPLE_TOP_SOURCE 0 pwl(0 {vdd} {top_open} {vdd} 'top_open+edge' 0)
 rsampletop SAMPLE_TOP_SOURCE SAMPLE_TOP 50
 vsample SAMPLE_SOURCE 0 pwl(0 {vdd} {bottom_release} {vdd} 'bottom_release+edge' 0)
 rsample SAMPLE_SOURCE SAMPLE 50
+vprecharge PRECHARGE 0 0
 
 * trial bits
 * Bit b is set at trial 9-b and takes its decision at trial 10-b.
@@ -87,13 +88,13 @@ rdp1 DP1_SOURCE DP1 50
 rdp0 DP0_SOURCE DP0 50
 
 * converter
-xdac VDD 0 VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP
+xdac VDD 0 VA VR VREF VMID TOPP TOPN SAMPLE SAMPLE_TOP PRECHARGE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 cdac
 
 * comparator held in reset, so it loads the top plates and never kicks them
 vstrobe STROBE_SOURCE 0 0
 rstrobe STROBE_SOURCE STROBE 50
-xcomp VDD 0 TOPP TOPN STROBE COMPP COMPN comparator
+xcomp VDD 0 IB4 TOPP TOPN STROBE COMPP COMPN comparator
 
 .control
 save v(TOPP) v(TOPN) v(VREF) v(VPTAT) v(VR) v(REF) v(IN)

@@ -4,7 +4,8 @@
 .include ../spice/burdenlog.spice
 
 * supplies
-vdda vdda_source 0 {vdd}
+vdda vdda_source vdda_step {vdd}
+vsupplystep vdda_step 0 pwl(0 0 1 0)
 rdda vdda_source vdda 2
 vmidsource vmid_source 0 {vmid}
 rmid vmid_source vmid 500

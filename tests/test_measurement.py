@@ -332,3 +332,50 @@ def test_mismatch_figure_at_the_range_ends(tmp_path, monkeypatch, capsys):
         assert float(printed["error_pct"]) == pytest.approx(worst_pct(2.0, fit.slope), abs=1e-4)
     with pytest.raises(SystemExit):
         figures.main(["figures", "mismatch_1n"])
+
+
+def supply_folder(tmp_path, inputs, raw):
+    (tmp_path / "supply_step").write_text(ideal_run(inputs))
+    (tmp_path / "run.log").write_text("ngspice output\n" + "\n".join(raw) + "\n")
+    return tmp_path
+
+
+SUPPLY_RAW = ["raw data=supply_step iin=1e-08 conversion=1 previous=0",
+              "raw data=supply_step iin=1e-08 conversion=2 previous=1",
+              "raw data=supply_step iin=0.0002 conversion=4 previous=3",
+              "raw data=supply_step iin=0.0002 conversion=5 previous=4"]
+
+
+def test_supply_shift_known_answer(tmp_path):
+    print("a supply step that moves 10 nA by +0.3 LSB and 200 uA by -0.1 LSB")
+    folder = supply_folder(tmp_path, [15.2, 15.2, 15.5, 1000.7, 1000.7, 1000.6], SUPPLY_RAW)
+    assert figures.supply_shift(folder, (folder / "run.log").read_text()) == pytest.approx(0.3, abs=0.01)
+
+
+def test_supply_shift_worst_in_both_orders(tmp_path):
+    print("the larger shift is found whichever current comes first, with either sign")
+    folder = supply_folder(tmp_path, [15.2, 15.2, 15.0, 1000.7, 1000.7, 1001.3], SUPPLY_RAW)
+    assert figures.supply_shift(folder, (folder / "run.log").read_text()) == pytest.approx(0.6, abs=0.01)
+    folder = supply_folder(tmp_path, [1000.7, 1000.7, 1001.3, 15.2, 15.2, 14.4],
+                           [line.replace("1e-08", "x").replace("0.0002", "1e-08").replace("x", "0.0002")
+                            for line in SUPPLY_RAW])
+    assert figures.supply_shift(folder, (folder / "run.log").read_text()) == pytest.approx(0.8, abs=0.01)
+
+
+def test_supply_shift_needs_both_conversions(tmp_path):
+    folder = supply_folder(tmp_path, [15.2, 15.2, 15.5], SUPPLY_RAW[:1])
+    with pytest.raises(ValueError, match="two conversions"):
+        figures.supply_shift(folder, (folder / "run.log").read_text())
+
+
+def test_supply_shift_refuses_unsettled_reference(tmp_path):
+    print("a reference two LSB from its predecessor is still settling")
+    folder = supply_folder(tmp_path, [13.2, 15.2, 15.5, 1000.7, 1000.7, 1000.6], SUPPLY_RAW)
+    with pytest.raises(ValueError, match="more than"):
+        figures.supply_shift(folder, (folder / "run.log").read_text())
+
+
+def test_supply_shift_garbled_line_fails(tmp_path):
+    folder = supply_folder(tmp_path, [15.2, 15.2, 15.5], ["raw data=supply_step iin=1e-08 conversion=two previous=1"])
+    with pytest.raises(ValueError, match="garbled"):
+        figures.supply_shift(folder, (folder / "run.log").read_text())

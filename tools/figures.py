@@ -74,16 +74,46 @@ def first_settled(judged, within_lsb=0.5):
     raise ValueError("no conversion settled")
 
 
+def supply_shift(folder, log_text):
+    """Largest code shift that a supply step puts on a conversion, in LSB, with its sign kept in the report.
+
+    The deck names two consecutive conversions at each current: the first is the reference and must follow a
+    real conversion at the same current, and the second has the supply step 5 us before its sampling edge.
+    """
+    points, runs, shifts = conversion.raw_points(log_text), {}, {}
+    by_current = {}
+    for point in points:
+        by_current.setdefault(point["iin"], []).append(point)
+    for current, pair in sorted(by_current.items()):
+        if len(pair) != 2:
+            raise ValueError(f"the supply step needs two conversions at {current:g} A, not {len(pair)}")
+        reference, stepped = sorted(pair, key=lambda point: point["conversion"])
+        if stepped["conversion"] != reference["conversion"] + 1 or stepped["data"] != reference["data"]:
+            raise ValueError(f"at {current:g} A the stepped conversion must follow the reference in the same run")
+        if reference["data"] not in runs:
+            runs[reference["data"]] = conversion.conversions(conversion.read_waveforms(Path(folder) / reference["data"]))
+        found = runs[reference["data"]]
+        if stepped["conversion"] >= len(found):
+            raise ValueError(f"{reference['data']} holds {len(found)} conversions, not conversion {stepped['conversion']}")
+        conversion.check_predecessor(reference, found[reference["previous"]], found[reference["conversion"]])
+        shifts[current] = found[stepped["conversion"]].fractional - found[reference["conversion"]].fractional
+        print(f"shift_{current:g}a_lsb = {shifts[current]:.4f}")
+    return max(abs(shift) for shift in shifts.values())
+
+
 ERROR_BENCHES = ("accuracy", "accuracy_low", "mismatch", "mismatch_10n", "mismatch_200u")
 
 
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|mismatch|mismatch_10n|"
-                         "mismatch_200u|recovery")
+                         "mismatch_200u|recovery|supply_step")
     bench, folder = argv[1], Path(os.environ.get("SIGNOFF_DIR", "."))
-    if bench not in ERROR_BENCHES + ("steps", "slope", "recovery"):
+    if bench not in ERROR_BENCHES + ("steps", "slope", "recovery", "supply_step"):
         raise SystemExit(f"no figures for a bench named {bench}")
+    if bench == "supply_step":
+        print(f"shift_lsb = {supply_shift(folder, (folder / 'run.log').read_text()):.4f}")
+        return
 
     # recovery judges every conversion from the start, so it alone names no predecessors
     judged = conversion.point_conversions(folder, (folder / "run.log").read_text(), predecessors=bench != "recovery")

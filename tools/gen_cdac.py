@@ -10,7 +10,7 @@ BITS = 10
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=1 l=1"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-PRECHARGE_TO_VMID = {("n", BITS - 1)}
+PRECHARGE_TO_VMID = {("n", BITS - 1), ("n", 5)}
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "cdac.spice")
 
 
@@ -136,7 +136,7 @@ def build():
     lines.append("")
     lines.append("* precharge")
     lines.append("* The logic sets every DP bit while PRECHARGE is high, which puts the P array on VREF, near VA at")
-    lines.append("* the low end. The N array goes to VSS with its MSB on VMID, so it averages VMID / 2, near VR.")
+    lines.append("* the low end. The N array goes to VSS with bits 9 and 5 on VMID, so it averages 0.64 V, near VR.")
     lines.append("* Tracking then takes little charge from the amplifier and the VR follower.")
     for side, bit in sorted(PRECHARGE_TO_VMID):
         lines += nor3(f"gone{bit}{side}", f"ONE{bit}{side.upper()}", f"DPB{bit}", "TENB", "PREI")

@@ -9,6 +9,7 @@ module sar_timing_tb;
     logic       sample;
     logic       sample_top;
     logic       strobe;
+    logic       precharge;
     logic [9:0] dp;
     logic [9:0] code;
     logic       done;
@@ -16,7 +17,7 @@ module sar_timing_tb;
 
     burdenlog_sar dut (
         .clk(clk), .rst_n(rst_n), .comp(comp), .sample(sample), .sample_top(sample_top),
-        .strobe(strobe), .dp(dp), .code(code), .done(done)
+        .strobe(strobe), .precharge(precharge), .dp(dp), .code(code), .done(done)
     );
 
     // clock and reset as the converter testbench drives them
@@ -37,9 +38,11 @@ module sar_timing_tb;
         if (strobes < 10) $display("strobe_%0d %0.1f", strobes, $realtime);
         strobes = strobes + 1;
     end
+    // DP holds every bit set through tracking, so the MSB trial starts at the bottom release
+    always @(negedge sample) if (rst_n) $display("dp9_rise %0.1f", $realtime);
     genvar b;
-    for (b = 0; b < 10; b = b + 1) begin : bits
-        always @(posedge dp[b]) $display("dp%0d_rise %0.1f", b, $realtime);
+    for (b = 0; b < 9; b = b + 1) begin : bits
+        always @(posedge dp[b]) if (!sample) $display("dp%0d_rise %0.1f", b, $realtime);
     end
     always @(posedge done) begin
         $display("done_rise %0.1f", $realtime);
