@@ -7,9 +7,9 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout setup test unit signoff convert fit crossings clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings clean
 
-all: sar layout
+all: sar layout extract
 
 sar: $(SAR)
 
@@ -31,6 +31,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -30 $*.log; exit 1; }
 	test -f $@
+
+# the DDA pairs' extraction with its parallel fingers merged, which simulates three times faster
+extract: build/extracted/dda_pairs_merged.spice
+
+build/extracted/dda_pairs_merged.spice: build/layout/dda_pairs.gds spice/dda_pairs.spice tools/merge_fingers.py
+	signoff extract signoff/dda_pairs.toml dda_pairs
+	$(PYTHON) -m tools.merge_fingers build/extracted/dda_pairs.spice $@
 
 setup:
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest

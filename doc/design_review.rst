@@ -92,8 +92,8 @@ Second review
    * - Accuracy points start from an operating point, so the first conversion hides the tracking error that the
        top-plate reset puts on VR and VA in continuous running.
      - hides up to 2.5 % at 200 uA
-     - Every fit, accuracy and slope point is taken from the second back-to-back conversion. VR now comes from a
-       follower with 20 pF.
+     - Every judged point follows a real conversion at the same current in the same transient (third review,
+       case 3). VR now comes from a follower with 20 pF.
      - accuracy, accuracy_low, slope_drift, fit_current
    * - A PTAT core that never starts settles at once to 0 V and passes a settling-time row.
      - a dead part passes
@@ -106,3 +106,72 @@ Second review
      - The fractional code is the integer code plus the residue minus 0.5 LSB, so each integer code stands for the
        centre of its step.
      - unit tests of the fractional code, accuracy rows
+
+Third review
+------------
+
+The whole circuit as first built was read as netlists and waveforms, and conversions at 10 nA and 200 uA were
+rerun through ``signoff sim`` before each repair. Each case below has a row of ``signoff/burdenlog.toml`` or a
+recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At the start of tracking the DAC arrays drew about 0.9 pC from VA and 0.5 pC from VR. Both kicks reached
+       FB, pair 1's gates pulled IN down by 40 mV through TAIL1, and at 10 nA VA - VR sat 2.48 LSB (ss) above its
+       settled value at the sampling edge.
+     - costs the low end's margin
+     - A precharge half cycle puts the P array on VREF and the N array near 0.64 V before tracking, and DP no
+       longer changes on the SAMPLE edge, where the trial gates glitched (``doc/notes/tracking_kick.rst``).
+     - tracking_10n at every corner
+   * - Accuracy was judged on integer codes at six currents, so a lucky rounding passed.
+     - accuracy missed at ss while shown met
+     - error_pct is |fractional - fit| + 0.5 LSB in percent of current, the larger of both signs, and a clipped
+       conversion fails.
+     - accuracy, accuracy_low, accuracy_10n_stretch, the three mismatch rows, unit tests in
+       ``tests/test_measurement.py``
+   * - A deck that loops with ``reset`` left a dead first conversion in every later transient, so most judged
+       points followed no real conversion.
+     - figures not from continuous operation
+     - One transient per deck where the temperature is fixed, with the current stepped right after a sampling
+       edge. Each raw line names its predecessor, and the figure script refuses a predecessor more than 1 LSB
+       away or a dead code 0.
+     - every converter row, unit tests in ``tests/test_measurement.py``
+   * - The DAC settling bench gave the MSB trial 2 us, where the logic gives 1.5 us, and held VR at 0.6 V.
+     - the row met, but not as measured
+     - The bench takes its instants from the logic, checked in Icarus, and its VA and VR from the log core and
+       VR follower at 10 nA and 200 uA.
+     - cdac_settling, ``tests/test_trial_timing.py``
+   * - The preamplifier's resistor tail gave a gain of 5.4 at a 0.62 V top-plate common mode, and the offset
+       was judged at 0.83 V alone. At 0.62 V the offset sigma was 0.79 mV against 0.48 mV.
+     - breaks the comparator's offset share at the top end
+     - The tail is a 1 uA mirror of a fourth PTAT output (IB4).
+     - comparator_offset at 0.62 V and 1.02 V
+   * - refbuf's n-wells on VDD couple a supply step into VREF.
+     - undocumented behaviour
+     - The code shift for a 10 mV step 5 us before sampling is measured and stated in the README.
+     - supply_step_shift (stretch)
+   * - The reference buffer has cascodes where the specification names a five-transistor OTA.
+     - departure from the block list
+     - Kept, because the plain follower drifted the slope by 0.67 % (``doc/notes/refbuf_offset_drift.rst``),
+       and stated in the README.
+     - slope_drift, refbuf_stability, cdac_settling
+   * - After a long IIN = 0 at 70 C the input node falls toward 0.1 V, below the 0.3 V of the first crossing.
+     - a false datasheet claim
+     - The recovery is run again from 0.1 V.
+     - ``make crossings``, recorded in ``doc/crossings.rst``
+   * - The 1 uA mismatch row cannot see a slope error from the PTAT core's offsets or the pairs' gain mismatch.
+     - hides a range-end error
+     - 30-sample rows at 10 nA and 200 uA on the same seeds.
+     - mismatch_10n, mismatch_200u
+   * - With the tracking error gone, 10 nA at ss read 5.6 LSB below the fit. The PTAT core's nfet pair carried
+       +79 uV at ss and -69 uV at ff from its cascodes' unequal drains, which moved K by -0.23 % and +0.29 %.
+     - breaks accuracy_10n at ss
+     - The delta-VBE ratio is 1 : 24 instead of 1 : 8, which makes the same offset 1.5 times smaller against
+       delta-VBE (``doc/notes/ptat_ratio_24.rst``).
+     - accuracy_10n, accuracy at ss and ff
