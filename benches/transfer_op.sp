@@ -23,12 +23,16 @@ xgain VDD 0 IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 
 .control
 compose currents values 10n 100n 1u 10u 100u 200u
+let codes = vector(6)
+let references = vector(6)
 let point = 0
 while point < length(currents)
   let current = currents[point]
   alter iin dc = $&current
   op
   let ideal_code = 512 + 1024*(v(VA) - v(VR))/(2*v(VREF))
+  let codes[point] = ideal_code
+  let references[point] = v(VREF)
   let core_mv = 1000*(v(IN) - v(REF))
   let gain = (v(VA) - v(VR))/(v(IN) - v(REF))
   let dvbe_mv = 1000*(v(xptat.emit1) - v(xptat.emit8))
@@ -43,5 +47,12 @@ while point < length(currents)
   destroy all
   let point = point + 1
 end
+
+* static codes at the range ends
+let code_10n = codes[0]
+let code_200u = codes[5]
+let span_codes = codes[5] - codes[0]
+let vref_mv = 1000*references[2]
+print code_10n code_200u span_codes vref_mv
 .endc
 .end

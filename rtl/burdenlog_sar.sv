@@ -21,6 +21,7 @@ module burdenlog_sar (
     logic [9:0] trial;
     logic [3:0] bit_index;
     logic       bottom_release;
+    logic       primed;
     logic [1:0] phase;
 
     // count cycles of one conversion
@@ -106,9 +107,20 @@ module burdenlog_sar (
     // the tracking phase draws little charge from the amplifier and the VR follower.
     assign precharge = bottom_release && (count == LAST);
 
+    // mark the first precharge after reset
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            primed <= 1'b0;
+        end else if (count == LAST - 6'd1) begin
+            primed <= 1'b1;
+        end
+    end
+
     // hold the trial on the bottom plates until the precharge
     // DP keeps the precharge pattern through tracking and moves only at the sampling edge, where the DAC's
     // break-before-make covers it. A DP edge together with the SAMPLE edge let the trial gates glitch.
-    assign dp = (bottom_release && !precharge) ? trial : 10'h3ff;
+    // DP stays low from reset to the first precharge, as the bridges start, because d_cosim after an ngspice
+    // reset drives only the outputs that change.
+    assign dp = (bottom_release && !precharge) ? trial : primed ? 10'h3ff : 10'd0;
 
 endmodule
