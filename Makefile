@@ -70,7 +70,7 @@ crossings: all
 		signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 			--out build/signoff/crossings_$$corner || status=1; \
 	done; \
-	signoff sim $(CONFIG) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
+	signoff sim $(CROSSINGS) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
 	exit $$status
 
 clean:

@@ -11,14 +11,15 @@ set wr_singlescale
 set wr_vecnames
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn) v(iin)
-tran 20n 300.2u
+tran 20n 1200.2u
 wrdata recovery v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=recovery iin=1e-08 conversion=0"
-echo "raw data=recovery iin=1e-08 conversion=1"
-echo "raw data=recovery iin=1e-08 conversion=2"
-echo "raw data=recovery iin=1e-08 conversion=3"
-echo "raw data=recovery iin=1e-08 conversion=4"
-echo "raw data=recovery iin=1e-08 conversion=5"
+
+* judge every one of the 24 conversions
+let index = 0
+while index < 24
+  echo "raw data=recovery iin=1e-08 conversion=$&index"
+  let index = index + 1
+end
 .endc
 .end

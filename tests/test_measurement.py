@@ -280,9 +280,17 @@ def test_predecessor_beyond_one_lsb_fails_both_sides(tmp_path):
 
 
 def test_dead_predecessor_fails(tmp_path):
-    print("a predecessor with code 0, as a dead conversion after reset reads, must fail")
+    print("a predecessor with code 0, as a dead conversion after reset reads, must fail before code 1")
     with pytest.raises(ValueError, match="dead"):
-        judged_after(tmp_path, 0.3, 0.6)
+        judged_after(tmp_path, 0.3, 1.2)
+
+
+def test_both_below_the_range_are_judged_by_distance(tmp_path):
+    print("code 0 after code 0 within 1 LSB is an input just below the range, and passes")
+    point, result = judged_after(tmp_path, -2.6, -2.7)[0]
+    assert result.code == 0 and result.fractional == pytest.approx(-3.2, abs=0.01)
+    with pytest.raises(ValueError, match="1 LSB apart"):
+        judged_after(tmp_path, -1.2, -2.7)
 
 
 def test_raw_line_without_predecessor_fails(tmp_path):

@@ -157,11 +157,12 @@ def check_predecessor(point, previous, result):
     """Refuse a judged conversion unless the one before it was a real conversion at the same input.
 
     A dead conversion after a reset reads code 0 with a residue inside the step, unlike an input clipped below
-    the range, and a predecessor more than MATCH_LSB away from the judged conversion was still settling or
-    converted another current.
+    the range, so code 0 before a judged code above 0 is refused. Code 0 before code 0 is an input just below
+    the range, which mismatch can put there, and the distance decides. A predecessor more than MATCH_LSB away
+    from the judged conversion was still settling or converted another current.
     """
     where = f"{point['data']} conversion {point['conversion']}"
-    if previous.code == 0 and not previous.clipped:
+    if previous.code == 0 and not previous.clipped and result.code != 0:
         raise ValueError(f"{where} follows code 0, a dead conversion, so it follows no real conversion")
     if abs(result.fractional - previous.fractional) > MATCH_LSB:
         raise ValueError(f"{where} reads {result.fractional:.3f} after {previous.fractional:.3f}, more than "
