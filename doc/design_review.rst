@@ -66,7 +66,8 @@ First review
        within 0.5 LSB.
      - false datasheet claim
      - The first good code after IIN = 0 is stated as the third conversion.
-     - ``make crossings`` (IIN = 0, then 10 nA, at 0 and 70 C), recorded in ``doc/crossings.rst``
+     - ``make crossings`` (IIN = 0, then 10 nA, at 0 and 70 C), recorded in ``doc/crossings.rst``, and run again
+       from 0.1 V in the third review
    * - The pnp's reverse Early voltage makes the law about 1.5 % steeper, so K of 10.25 gives 233.5 codes a decade.
      - little room for offset at the low end
      - 230 codes a decade measured at tt, 27 C, set by the PTAT resistor ratio.
@@ -145,8 +146,9 @@ recorded run.
    * - The DAC settling bench gave the MSB trial 2 us, where the logic gives 1.5 us, and held VR at 0.6 V.
      - the row met, but not as measured
      - The bench takes its instants from the logic, checked in Icarus, and its VA and VR from the log core and
-       VR follower at 10 nA and 200 uA.
-     - cdac_settling, ``tests/test_trial_timing.py``
+       VR follower at 10 nA and 200 uA. Measured so, the MSB trial at the low end misses at ff and at 1.62 V,
+       which stands open (``doc/notes/cdac_msb_trial_ff.rst``).
+     - cdac_settling, cdac_settling_low_supply, ``tests/test_trial_timing.py``
    * - The preamplifier's resistor tail gave a gain of 5.4 at a 0.62 V top-plate common mode, and the offset
        was judged at 0.83 V alone. At 0.62 V the offset sigma was 0.79 mV against 0.48 mV.
      - breaks the comparator's offset share at the top end
@@ -163,7 +165,8 @@ recorded run.
      - slope_drift, refbuf_stability, cdac_settling
    * - After a long IIN = 0 at 70 C the input node falls toward 0.1 V, below the 0.3 V of the first crossing.
      - a false datasheet claim
-     - The recovery is run again from 0.1 V.
+     - The recovery is run again from 0.1 V. The first good conversion is now the tenth at 0 C and the seventh at
+       70 C, and the README states the tenth.
      - ``make crossings``, recorded in ``doc/crossings.rst``
    * - The 1 uA mismatch row cannot see a slope error from the PTAT core's offsets or the pairs' gain mismatch.
      - hides a range-end error
