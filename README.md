@@ -77,8 +77,7 @@ and flow, two planted faults and the datasheet), is listed in `signoff/pending`,
 ## Results
 
 The figures below come from the schematic with the log core and the DDA pairs extracted, in the CI run of
-commit 7cd1655 (`signoff run` on each configuration inside `.ci/run`), except cdac_settling_low_supply, which
-was added after that run and comes from `signoff sim signoff/burdenlog.toml cdac_settle --at vdd=1.62`. The simulations are deterministic, so
+commit b9733a1 (`signoff run` on each configuration inside `.ci/run`). The simulations are deterministic, so
 later runs of the same circuits give the same figures. An accuracy figure is the worst of
 |fractional code - fit| + 0.5 LSB at its points, turned into percent of current, and every judged conversion
 follows a real conversion at the same current. A figure in bold is not met and is listed in `signoff/pending`.
@@ -149,8 +148,8 @@ Run the tests (unit tests of the measurement code, then `signoff run` on every c
     make test
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. On this machine (8 cores) the
-whole of `.ci/run` took 2205 s on a clean clone of commit 7cd1655 with an empty HOME, most of it in the 30-sample
-mismatch rows.
+whole of `.ci/run` took 1722 s on a clean clone of commit b9733a1 with an empty HOME, most of it in the
+30-sample mismatch rows.
 
 ## Layout of the project
 
