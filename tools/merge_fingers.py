@@ -44,7 +44,7 @@ def parse_device(line):
 
 def merge(text):
     """The netlist with parallel fingers merged and shorted dummies dropped."""
-    groups, order, lines = {}, [], []
+    groups, lines = {}, []
     for line in text.split("\n"):
         device = parse_device(line)
         if device is None:
@@ -59,7 +59,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {**device, "values": {name: 0.0 for name in SUMMED}, "length": device["values"]["l"],
                            "fingers": 0}
-            order.append(key)
             lines.append(key)
         merged = groups[key]
 
