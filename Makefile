@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer clean
 
 all: sar layout extract
 
@@ -71,6 +71,17 @@ crossings: all
 			--out build/signoff/crossings_$$corner || status=1; \
 	done; \
 	signoff sim $(CROSSINGS) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
+	exit $$status
+
+# the model's transfer over 86 dB at each corner, with the transistor points, outside CI
+TRANSFER_CORNERS := tt ss ff
+
+transfer: all
+	@status=0; for corner in $(TRANSFER_CORNERS); do \
+		signoff sim $(CONFIG) model accuracy accuracy_low --corner $$corner --samples 0 -j 3 \
+			--out build/signoff/transfer_$$corner || status=1; \
+	done; \
+	$(PYTHON) -m tools.transfer build/signoff || status=1; \
 	exit $$status
 
 clean:
