@@ -28,6 +28,7 @@ module burdenlog_model (
     real cap_n [0:BITS];
     real parasitic_p, parasitic_n;
     real comparator_offset;
+    logic [13:0] scalars_read = '0;
 
     // SAR logic and its analog side
     logic       sample, sample_top, strobe, precharge, comp;
@@ -47,22 +48,29 @@ module burdenlog_model (
         .done      (done)
     );
 
+    // note a scalar parameter as read, refusing a second copy
+    function automatic bit mark_scalar(input int index);
+        if (scalars_read[index]) return 1'b0;
+        scalars_read[index] = 1'b1;
+        return 1'b1;
+    endfunction
+
     // store one parameter by name
     function automatic bit set_parameter(input string name, input real value);
-        if (name == "temp_c") temp_c = value;
-        else if (name == "iref") iref = value;
-        else if (name == "core_is") core_is = value;
-        else if (name == "core_nf") core_nf = value;
-        else if (name == "core_ise") core_ise = value;
-        else if (name == "core_ne") core_ne = value;
-        else if (name == "core_ikf") core_ikf = value;
-        else if (name == "dda_gain") dda_gain = value;
-        else if (name == "dda_offset") dda_offset = value;
-        else if (name == "vr") vr = value;
-        else if (name == "k_ratio") k_ratio = value;
-        else if (name == "parasitic_p") parasitic_p = value;
-        else if (name == "parasitic_n") parasitic_n = value;
-        else if (name == "comparator_offset") comparator_offset = value;
+        if (name == "temp_c") begin temp_c = value; return mark_scalar(0); end
+        else if (name == "iref") begin iref = value; return mark_scalar(1); end
+        else if (name == "core_is") begin core_is = value; return mark_scalar(2); end
+        else if (name == "core_nf") begin core_nf = value; return mark_scalar(3); end
+        else if (name == "core_ise") begin core_ise = value; return mark_scalar(4); end
+        else if (name == "core_ne") begin core_ne = value; return mark_scalar(5); end
+        else if (name == "core_ikf") begin core_ikf = value; return mark_scalar(6); end
+        else if (name == "dda_gain") begin dda_gain = value; return mark_scalar(7); end
+        else if (name == "dda_offset") begin dda_offset = value; return mark_scalar(8); end
+        else if (name == "vr") begin vr = value; return mark_scalar(9); end
+        else if (name == "k_ratio") begin k_ratio = value; return mark_scalar(10); end
+        else if (name == "parasitic_p") begin parasitic_p = value; return mark_scalar(11); end
+        else if (name == "parasitic_n") begin parasitic_n = value; return mark_scalar(12); end
+        else if (name == "comparator_offset") begin comparator_offset = value; return mark_scalar(13); end
         else if (name.len() > 6 && name.substr(0, 3) == "cap_" && name.substr(5, 5) == "_") begin
             string side, index;
             int    bit_index;
@@ -106,9 +114,11 @@ module burdenlog_model (
                 $fatal(1, "model: unreadable line in %s after %0d parameters", path, found);
             found++;
             if (!set_parameter(name, value))
-                $fatal(1, "model: unknown parameter %s in %s", name, path);
+                $fatal(1, "model: unknown or repeated parameter %s in %s", name, path);
         end
         $fclose(file);
+        if (scalars_read != '1)
+            $fatal(1, "model: %s lacks a scalar parameter (read %b)", path, scalars_read);
         if (found != 14 + 2 * (BITS + 1))
             $fatal(1, "model: %s holds %0d parameters, not %0d", path, found, 14 + 2 * (BITS + 1));
         for (int bit_index = 0; bit_index <= BITS; bit_index++)
