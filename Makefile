@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve clean
 
 all: sar layout extract
 
@@ -83,6 +83,11 @@ transfer: all
 	done; \
 	$(PYTHON) -m tools.transfer build/signoff || status=1; \
 	exit $$status
+
+# the analog supply current at each corner and VDDA, outside CI
+supply_curve: all
+	signoff sim $(CONFIG) supply --corner tt,ss,ff --at vdd=1.62,1.8,1.98 -j 3 --out build/signoff/supply_curve
+	$(PYTHON) -m tools.supply_curve build/signoff/supply_curve
 
 clean:
 	rm -rf build
