@@ -1,0 +1,362 @@
+burdenlog datasheet
+===================
+
+burdenlog is a log-compressing current-sense ADC channel for SKY130. It converts the sense-FET replica current
+of a low-side motor driver, from 10 nA to 200 uA (86 dB), into a 10-bit code whose step is a constant 1.0 % of
+the current. You feed it the replica current, a 1.4 uA reference current, a 1.2 V mid-scale voltage and a
+1 MHz clock, and it returns a new code every 50 clock cycles (20 kS/s).
+
+Two matched pnp arrays turn the input current and the reference current into VT ln(IIN/IREF). A differential
+difference amplifier (DDA) doubles that difference, and a differential SAR converter quantizes it against a
+reference that is itself a multiple of VT from a delta-VBE PTAT core. VT cancels, so the code's slope holds over
+temperature, and you expand it in software with one offset and one slope.
+
+Expanding the code
+------------------
+
+You recover the current from a code with
+
+.. code-block:: text
+
+   I = IREF * 10 ** ((code - offset) / slope)
+
+where IREF is the 1.4 uA reference, offset = 510.6964 and slope = 231.0234 codes a decade. The constants are
+generated into the project's fit file by ``make fit`` from fractional codes at 100 nA and 100 uA at the typical
+corner (tt, 1.8 V, 27 C), and CI checks that they are still current (fit_current, at most 0.1 LSB). Code 511 is
+about 1.40 uA, code 280 about 140 nA and code 742 about 14.0 uA.
+
+Codes 0 and 1023 are the clipped ends. Below 10 nA the code falls toward 0 and above 200 uA it rises toward 1023,
+and neither damages the circuit.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   IIN  --+--[logcore: 14 pnp]--VSS                  dda_pairs + dda_gain, G = 2
+          +-- IN  ------------------------------> pair 1: IN against FB ----+
+   IREF --+--[logcore: 14 pnp]--VSS                                        |--> VA = VR + 2 (IN - REF)
+          +-- REF --+---------------------------> pair 2: VR against REF --+
+                    +--> refbuf (VR follower) --> VR
+   ptat --VPTAT--> refbuf --> VREF (20 pF MIM)
+     | IB1 IB2 IB3 IB4 bias currents
+     v
+   cdac: P array samples VA, N array samples VR, top plates at VMID, then trials against VREF and VSS
+     | TOPP, TOPN                          ^ PRECHARGE, SAMPLE, SAMPLE_TOP, DP[9:0]
+     v                                     |
+   comparator (preamplifier, StrongARM, SR latch) --COMP--> SAR logic --> CODE[9:0], DONE
+
+The fractional code of a conversion is 511 + 512 (VA - VR) / VREF, where VREF is about 10.36 VT at the
+typical corner. The log core and the DDA input pairs are drawn; their layouts are shown at the end of this page.
+
+Pins
+----
+
+The analog macro and the SAR logic are delivered as two parts. You connect the pins in the first table, and
+the second table lists the nets between the two parts, which you must route as they are.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Use
+   * - VDDA, VSSA
+     - supply
+     - 1.62 to 1.98 V
+     - analog and interface supply
+   * - IIN
+     - current in
+     - 10 nA to 200 uA, pin at 0.37 to 0.80 V
+     - sense-FET replica current, up to 2 pF source capacitance
+   * - IREF
+     - current in
+     - 1.4 uA, pin at 0.52 to 0.68 V
+     - temperature-stable reference current
+   * - VMID
+     - input
+     - 1.2 V, about 2 uA drawn
+     - mid-scale reference for the top plates
+   * - CLK
+     - input
+     - 1 MHz, 50 cycles a conversion
+     - conversion clock
+   * - RST_N
+     - input
+     - active low
+     - resets the SAR logic
+   * - CODE[9:0]
+     - output
+     - 0 to 1023
+     - last result
+   * - DONE
+     - output
+     - one CLK cycle high
+     - CODE has just been loaded
+
+.. list-table:: Nets between the analog macro and the SAR logic
+   :header-rows: 1
+
+   * - Net
+     - From
+     - Use
+   * - SAMPLE
+     - logic
+     - bottom plates track VA and VR while high
+   * - SAMPLE_TOP
+     - logic
+     - top plates held at VMID while high
+   * - PRECHARGE
+     - logic
+     - half a cycle before tracking, sets the arrays near their tracking levels
+   * - DP[9:0]
+     - logic
+     - trial pattern on the bottom plates
+   * - STROBE
+     - logic
+     - clocks the comparator
+   * - COMP
+     - macro
+     - comparator decision, high when the trial overshot
+
+Timing of one conversion
+------------------------
+
+A conversion takes exactly 50 CLK cycles, counted from the rising edge that starts cycle 0. Conversions follow
+one another without a gap while RST_N is high, and the first DONE after reset comes 49 cycles after RST_N rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - Event
+   * - 0 to 15
+     - the top plates sit at VMID and the bottom plates track VA and VR
+   * - 16, rising edge
+     - the top plates open (SAMPLE_TOP falls), which samples the input
+   * - 16, falling edge
+     - the bottom plates leave the inputs for the MSB trial (SAMPLE falls)
+   * - 16 to 45
+     - ten trials of three cycles each, STROBE high in the third cycle of each
+   * - 49
+     - CODE is loaded and DONE is high for this cycle
+   * - 49, first half
+     - PRECHARGE is high and every DP bit is set, ahead of the next tracking phase
+
+The sample is taken at the rising edge of cycle 16, so the current that a code stands for is the one that the
+input node held then. The input node's time constant at 10 nA allows about 20 kHz of bandwidth (bandwidth_10n).
+After a long time at IIN = 0 the input node falls toward 0.1 V, and at 10 nA the first good code is the tenth
+conversion, 500 us after the current returns.
+
+Electrical characteristics
+--------------------------
+
+The characteristics hold over 1.62 to 1.98 V and 0 to 70 C. They are simulated at three corners: tt (1.8 V,
+27 C), ss (1.62 V, 0 C, resistors and capacitors high) and ff (1.98 V, 70 C, resistors and capacitors low).
+Minimum and maximum are the lowest and highest of the three corners, and typical is tt. Mismatch figures come
+from 30 fixed-seed samples at tt.
+
+The source column says where each figure comes from. "Extracted core" means the whole circuit simulated on
+transistors with the log core and the DDA pairs from their extracted layouts and the other blocks as
+schematics, in the CI run named in the README. "Model" means the real-number model with its parameters from
+block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` recorded with the figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Input current range
+     -
+     - 0.01
+     -
+     - 200
+     - uA
+     - specification
+   * - Resolution
+     -
+     -
+     - 10
+     -
+     - bit
+     -
+   * - Slope
+     - fit at tt
+     -
+     - 231.02
+     -
+     - codes a decade
+     - extracted core, make fit
+   * - Conversion rate
+     - CLK 1 MHz
+     -
+     - 20
+     -
+     - kS/s
+     -
+   * - Expanded current error, 100 nA to 200 uA
+     - worst of six currents
+     -
+     - 1.92
+     - 2.19
+     - %
+     - extracted core
+   * - Expanded current error, 10 nA
+     -
+     -
+     - 3.96
+     - 5.87
+     - %
+     - extracted core
+   * - Slope drift, 0 to 70 C
+     -
+     -
+     - 0.023
+     - 0.075
+     - %
+     - extracted core
+   * - Error at 1 uA with mismatch
+     - worst of 30 samples
+     -
+     -
+     - 4.68
+     - %
+     - extracted core
+   * - Error at 10 nA with mismatch
+     - worst of 30 samples, before trim
+     -
+     -
+     - 20.9
+     - %
+     - extracted core
+   * - Error at 200 uA with mismatch
+     - worst of 30 samples, before trim
+     -
+     -
+     - 20.0
+     - %
+     - extracted core
+   * - Bandwidth at 10 nA
+     - 70 C
+     - 22.3
+     - 23.9
+     - 25.6
+     - kHz
+     - extracted core
+   * - Input capacitance
+     - 10 nA, 70 C, 2 pF source included
+     - 2.40
+     - 2.43
+     - 2.48
+     - pF
+     - extracted core
+   * - Analog supply current
+     - over one conversion at 1.4 uA
+     - SUPPLY_MIN
+     - 35.3
+     - SUPPLY_MAX
+     - uA
+     - extracted core
+   * - Code shift for a 10 mV VDDA step
+     - 5 us before sampling, 10 nA
+     - 4.3
+     - 6.0
+     - 8.1
+     - LSB
+     - extracted core
+   * - Reference start-up
+     -
+     - 30.6
+     - 35.0
+     - 40.9
+     - us
+     - extracted core
+   * - DNL
+     - worst of 30 DAC mismatch samples
+     -
+     - DNL_TYP
+     - DNL_MAX
+     - LSB
+     - model
+   * - INL
+     - worst of 30 DAC mismatch samples
+     -
+     - INL_TYP
+     - INL_MAX
+     - LSB
+     - model
+   * - Noise at VA - VR
+     - 1 Hz to 10 MHz, estimate from .noise
+     - 0.38
+     - 0.41
+     - 0.50
+     - LSB rms
+     - extracted core
+   * - Model against transistors at 1 uA
+     -
+     -
+     - 0.195
+     - 0.195
+     - LSB
+     - model and extracted core
+
+Curves
+------
+
+.. figure:: transfer.png
+
+   The code and the error of the expanded current over 86 dB at the three corners. Lines are the model at
+   2,001 currents and circles are the transistor conversions of the accuracy benches.
+
+TRANSFER_TEXT
+
+.. figure:: dnl.png
+
+   DNL and INL of the DAC through the model, with unit capacitor mismatch from a 30-sample run of the cdac.
+
+DNL_TEXT
+
+.. figure:: supply.png
+
+   Analog supply current against VDDA at the three corners.
+
+SUPPLY_TEXT
+
+.. figure:: logcore_layout.png
+
+   The log core, 64.7 um by 38.9 um: both 14-device arrays in one common-centroid array with a ring of dummies.
+
+.. figure:: dda_pairs_layout.png
+
+   The DDA input pairs, 176.4 um by 184.8 um, each pair in its own n-well tied to its common source.
+
+What is not shown
+-----------------
+
+Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise row integrates the .noise output of the amplifier path (log core, DDA, references, with the P array as
+load) from 1 Hz to 10 MHz at 10 nA, 1.4 uA and 200 uA, and divides it by the LSB at VA. The sampling
+capacitors' kT/C (about 55 uV rms across both arrays, near 0.1 LSB) and the comparator's noise are not in it.
+
+The DAC, the references, the amplifier's gain stage and the comparator are not drawn, so their figures come
+from schematics with junction areas and estimated wire loads.
+
+Limitations
+-----------
+
+These rows of the specification are not met, and each stands in the project's pending list with its best
+figure and its recorded attempts:
+
+- The DAC's MSB trial at the low end of the range is not settled to 0.1 LSB at the strobe at ff (3.23 LSB) and
+  at 1.62 V (7.40 LSB at tt, 8.13 LSB at ff). Later trials settle under 0.05 LSB.
+- Before trim, the spread of K between samples (1.03 % sigma) moves the slope, so the error of one part at 10 nA
+  and 200 uA reaches 20 %. You must trim each part, or calibrate its slope at two currents, to meet 6 % and 3 %
+  there.
+- The 3 % stretch target at 10 nA is met at ff only, and a 10 mV supply step shortly before sampling shifts the
+  code by several LSB, so keep VDDA quiet while the converter samples.
