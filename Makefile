@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings flow clean
 
 all: sar layout extract
 
@@ -72,6 +72,10 @@ crossings: all
 	done; \
 	signoff sim $(CROSSINGS) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
 	exit $$status
+
+# SAR logic through synthesis and the OpenROAD flow, printing its route and timing figures
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
