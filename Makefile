@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve flow clean
 
 all: sar layout extract
 
@@ -88,6 +88,10 @@ transfer: all
 supply_curve: all
 	signoff sim $(CONFIG) supply --corner tt,ss,ff --at vdd=1.62,1.8,1.98 -j 3 --out build/signoff/supply_curve
 	$(PYTHON) -m tools.supply_curve build/signoff/supply_curve
+
+# SAR logic through synthesis and the OpenROAD flow, printing its route and timing figures
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
