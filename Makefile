@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings dnl clean
 
 all: sar layout extract
 
@@ -72,6 +72,12 @@ crossings: all
 	done; \
 	signoff sim $(CROSSINGS) recovery --corner tt --at temp=0,70 --out build/signoff/crossings_recovery || status=1; \
 	exit $$status
+
+# DAC DNL and INL from a 30-sample cdac mismatch run through the model, outside CI
+dnl: JOBS ?= 4
+dnl:
+	signoff sim signoff/records/records.toml dac_weights --corner tt --samples 30 -j $(JOBS) --out build/signoff/dnl
+	$(PYTHON) -m tools.dnl build/signoff/dnl --samples 30 --nominal tests/fixtures/model_params_nominal.txt -j $(JOBS)
 
 clean:
 	rm -rf build
