@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve flow clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve dnl flow clean
 
 all: sar layout extract
 
@@ -41,6 +41,7 @@ build/extracted/dda_pairs_merged.spice: build/layout/dda_pairs.gds spice/dda_pai
 
 setup:
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest
+	@$(PYTHON) -c "import numpy" > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore numpy
 
 unit: setup
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
@@ -92,6 +93,12 @@ supply_curve: all
 # SAR logic through synthesis and the OpenROAD flow, printing its route and timing figures
 flow:
 	bash flow/run.sh
+
+# DAC DNL and INL from a 30-sample cdac mismatch run through the model, outside CI
+dnl: JOBS ?= 4
+dnl: all
+	signoff sim signoff/records/records.toml dac_weights --corner tt --samples 30 -j $(JOBS) --out build/signoff/dnl
+	$(PYTHON) -m tools.dnl build/signoff/dnl --samples 30 --nominal tests/cases/model_params_nominal.txt -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -10,8 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path("tests") / "logic" / "sar_bench.sh"
-PARAMETERS = Path("tests") / "cases" / "sar_bench_params.txt"
-GARBLED = ROOT / "tests" / "cases" / "sar_bench_params_garbled.txt"
+PARAMETERS = Path("tests") / "cases" / "model_params_nominal.txt"
+GARBLED = ROOT / "tests" / "cases" / "model_params_garbled.txt"
 FAULT = ROOT / "tests" / "faults" / "sar_trial_window_short.patch"
 FILES = [Path("rtl") / "burdenlog_sar.sv", Path("rtl") / "burdenlog_model.sv", SCRIPT,
          Path("tests") / "logic" / "sar_bench_tb.sv", PARAMETERS]
