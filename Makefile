@@ -86,9 +86,12 @@ transfer: all
 	exit $$status
 
 # the analog supply current at each corner and VDDA, outside CI
+# The row holds at tt alone, so a miss at another corner is recorded and does not stop the plot.
 supply_curve: all
-	signoff sim $(CONFIG) supply --corner tt,ss,ff --at vdd=1.62,1.8,1.98 -j 3 --out build/signoff/supply_curve
-	$(PYTHON) -m tools.supply_curve build/signoff/supply_curve
+	@status=0; signoff sim $(CONFIG) supply --corner tt,ss,ff --at vdd=1.62,1.8,1.98 -j 3 \
+		--out build/signoff/supply_curve || status=1; \
+	$(PYTHON) -m tools.supply_curve build/signoff/supply_curve || status=1; \
+	exit $$status
 
 # SAR logic through synthesis and the OpenROAD flow, printing its route and timing figures
 flow:

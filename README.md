@@ -71,8 +71,20 @@ merged into one device a side (`tools/merge_fingers.py`). That cut the fit bench
 to 157 s of CPU and gave the same bandwidth and input capacitance within 0.03 % at ff. Two faults are planted: a dummy tie dropped in the log core's
 layout, which LVS catches, and a feedback string one unit short, which dda_gain_error catches.
 
-Every row that is not met, and every part of the specification that is not built (the model, the logic's bench
-and flow, two planted faults and the datasheet), is listed in `signoff/pending`, which CI prints.
+A real-number SystemVerilog model (`rtl/burdenlog_model.sv`) runs the real SAR logic around the log core's
+Gummel-Poon law, the DDA's gain and offset, VREF = K VT, both DAC arrays as unit capacitors with their
+top-plate parasitics, and the comparator's offset. The model bench fits these parameters from block runs of the
+extracted core and the schematics at each corner, converts 1 uA in the model and on the transistors in the same
+run, and prints their distance (model_agreement). The SAR logic has a self-checking bench around the model
+(`tests/logic/sar_bench_tb.sv`) and goes through Yosys and the stock OpenROAD flow to sky130_fd_sc_hd by one
+script (`flow/run.sh`). Four faults are planted, each caught by its row: a dummy tie dropped in the log core's
+layout (LVS), a feedback string one unit short (dda_gain_error), the PTAT trim on the wrong segment
+(fit_current, the model's K falls from 10.36 to 10.30) and a trial window one cycle short in the logic
+(logic_bench).
+
+The datasheet (`doc/datasheet.rst`) gives the pins, the timing, the characteristics over the supply and
+temperature ranges and the main curves. Every row that is not met is listed in `signoff/pending`, which CI
+prints.
 
 ## Results
 
@@ -120,8 +132,18 @@ The drawn blocks' own configurations judge them alone, extracted:
 | pair1_input_capacitance | dda_pairs | at most 0.3 pF | 0.160 | 0.155 | 0.202 | pF |
 | pair1_systematic_offset, pair2_systematic_offset | dda_pairs | at most 0.025 mV | 0.000 | 0.000 | 0.000 | mV |
 
-model_agreement, logic_bench and the logic's flow rows have no bench yet and are pending. The crossings outside
-CI, among them the recovery from IIN = 0, are in `doc/crossings.rst`.
+The model and the logic are judged in the same configuration:
+
+| Row | Bench | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|---|
+| model_agreement (model against the extracted core at 1 uA) | model | at most 3 LSB | MA_TT | MA_SS | MA_FF | LSB |
+| logic_bench | sar_bench (RTL and model in Icarus) | 0 failures | LB | | | |
+| logic_route | sar_flow | 0 violations | LR | | | |
+| logic_setup_slack (slow and fast corners) | sar_flow | at least 0 ns | LS | | | ns |
+| logic_hold_slack (slow and fast corners) | sar_flow | at least 0 ns | LH | | | ns |
+| logic_derate | sar_flow | at least 5 % | LD | | | % |
+
+The crossings outside CI, among them the recovery from IIN = 0, are in `doc/crossings.rst`.
 
 ## Layouts
 
@@ -134,7 +156,8 @@ CI, among them the recovery from IIN = 0, are in `doc/crossings.rst`.
 
 ## Set-up and use
 
-The project needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and netgen, Python 3 with pytest,
+The project needs ngspice 45 with Verilator for d_cosim, Icarus Verilog, Magic and netgen, Yosys and
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest and NumPy (matplotlib for the records outside CI),
 the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -157,15 +180,23 @@ whole of `.ci/run` took 1722 s on a clean clone of commit b9733a1 with an empty 
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `burdenlog.spice` |
 | `layout/` | Magic Tcl scripts of the drawn blocks and the layout plotter |
-| `rtl/` | SAR logic and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one a figure |
-| `tools/` | fractional-code measurement, fit, figure extraction, DAC generator and finger merge |
-| `tests/` | unit tests of the tools, the logic's reset and timing tests, and the planted faults (`tests/faults/`) |
-| `signoff/` | sign-off configurations, the locked limits, the pending list and the crossings configuration |
+| `rtl/` | SAR logic, its d_cosim wrapper and the real-number model |
+| `flow/` | the SAR logic's OpenROAD configuration, constraints and run script |
+| `benches/` | ngspice testbenches, one a figure, the model bench's block decks (`benches/model/`) and the model's harnesses |
+| `tools/` | fractional-code measurement, fit, figure extraction, DAC generator, finger merge, model bench and the records' scripts |
+| `tests/` | unit tests of the tools, the logic's bench, reset and timing tests, inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | sign-off configurations, the locked limits, the pending list, and the crossings and records configurations |
 | `fit/` | the committed fit, generated by `make fit` |
-| `doc/` | the design review table, the crossings outside CI, layout pictures, and a note on each design failure (`doc/notes/`) |
+| `doc/` | the datasheet with its curves and tables, the design review table, the crossings outside CI, and a note on each design failure (`doc/notes/`) |
 
 `make fit` regenerates `fit/burdenlog_fit.txt` from the fit bench at tt, and the fit_current row fails when the
 committed file is more than 0.1 LSB out of date. `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges and the recovery from IIN = 0, which are too long for CI, and
 `doc/crossings.rst` records the results.
+
+Four records are made outside CI and committed with their generators named in them. `make transfer` runs the
+model bench and the accuracy benches at tt, ss and ff and writes the model's transfer at 2,001 currents from
+10 nA to 200 uA with the transistor points (`doc/transfer.csv`, `doc/transfer.png`). `make dnl` measures each
+bit of the cdac in a 30-sample mismatch run (`signoff/records/records.toml`) and writes the DNL and INL through
+the model (`doc/dnl.csv`, `doc/dnl.png`). `make supply_curve` runs the supply bench at each corner and VDDA
+(`doc/supply.csv`, `doc/supply.png`). `make flow` runs the SAR logic's flow alone.
