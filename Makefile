@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve dnl flow clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve noise dnl flow clean
 
 all: sar layout extract
 
@@ -92,6 +92,10 @@ supply_curve: all
 		--out build/signoff/supply_curve || status=1; \
 	$(PYTHON) -m tools.supply_curve build/signoff/supply_curve || status=1; \
 	exit $$status
+
+# noise estimate of the amplifier path from .noise at each corner, outside CI
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,ss,ff -j 3 --out build/signoff/noise
 
 # SAR logic through synthesis and the OpenROAD flow, printing its route and timing figures
 flow:

@@ -125,6 +125,9 @@ Timing of one conversion
 
 A conversion takes exactly 50 CLK cycles, counted from the rising edge that starts cycle 0. Conversions follow
 one another without a gap while RST_N is high, and the first DONE after reset comes 49 cycles after RST_N rises.
+RST_N is an asynchronous reset and the logic does not synchronise its release, so release it away from a rising
+CLK edge (the logic's constraints allow 20 ns of skew across its registers). Drive CLK and RST_N with edges
+under 1.5 ns, the cell library's limit.
 
 .. list-table::
    :header-rows: 1
@@ -258,11 +261,11 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - extracted core
    * - Analog supply current
      - over one conversion at 1.4 uA
-     - SUPPLY_MIN
+     - 28.8
      - 35.3
-     - SUPPLY_MAX
+     - 46.3
      - uA
-     - extracted core
+     - extracted core, make supply_curve
    * - Code shift for a 10 mV VDDA step
      - 5 us before sampling, 10 nA
      - 4.3
@@ -280,31 +283,38 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
    * - DNL
      - worst of 30 DAC mismatch samples
      -
-     - DNL_TYP
-     - DNL_MAX
+     - 0.09
+     - 0.17
      - LSB
-     - model
+     - model, make dnl
    * - INL
      - worst of 30 DAC mismatch samples
      -
-     - INL_TYP
-     - INL_MAX
+     - 0.08
+     - 0.13
      - LSB
-     - model
+     - model, make dnl
    * - Noise at VA - VR
      - 1 Hz to 10 MHz, estimate from .noise
      - 0.38
      - 0.41
      - 0.50
      - LSB rms
-     - extracted core
+     - extracted core, make noise
    * - Model against transistors at 1 uA
      -
-     -
+     - 0.045
      - 0.195
      - 0.195
      - LSB
      - model and extracted core
+   * - Model against transistors, 10 nA to 200 uA
+     - seven currents
+     -
+     - 0.34
+     - 0.92
+     - LSB
+     - model and extracted core, make transfer
 
 Curves
 ------
@@ -314,19 +324,29 @@ Curves
    The code and the error of the expanded current over 86 dB at the three corners. Lines are the model at
    2,001 currents and circles are the transistor conversions of the accuracy benches.
 
-TRANSFER_TEXT
+The model and the transistors agree within 0.34 LSB at tt, 0.29 LSB at ss and 0.92 LSB at ff at the seven
+currents of the accuracy benches (make transfer at commit aea54cb, ``doc/transfer.csv``). Over the whole range
+the expanded current stays within -3.3 % to +2.0 % of the true current at tt and -1.4 % to +1.6 % at ff. At ss
+the error grows toward 10 nA (-5.7 %), because the pnp arrays' recombination current, larger when cold, pulls
+the code down. The sawtooth of about 1 % peak to peak is the quantization of the integer code.
 
 .. figure:: dnl.png
 
    DNL and INL of the DAC through the model, with unit capacitor mismatch from a 30-sample run of the cdac.
 
-DNL_TEXT
+Each of the 30 samples gives each bit's top-plate step in the cdac alone, with the kit's capacitor mismatch, at
+tt (``make dnl``, schematic cdac). The model turns the steps into capacitors and converts a sweep of 65,536
+currents. The worst DNL over the 30 samples is +0.17 LSB at code 511 and the worst INL is -0.13 LSB, both
+against the endpoint line. The median of the samples' worst values is 0.09 LSB of DNL and 0.08 LSB of INL, and
+no code is missing (``doc/dnl.csv``).
 
 .. figure:: supply.png
 
    Analog supply current against VDDA at the three corners.
 
-SUPPLY_TEXT
+The supply current is 35.3 uA at tt and grows with temperature, because the bias currents come from the PTAT
+core, to 46.3 uA at ff, 70 C and 1.98 V (``make supply_curve``, ``doc/supply.csv``). The specification's 40 uA is
+stated at tt, where it is met. The reference and input currents are not part of these figures.
 
 .. figure:: logcore_layout.png
 
@@ -340,7 +360,7 @@ What is not shown
 -----------------
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-noise row integrates the .noise output of the amplifier path (log core, DDA, references, with the P array as
+noise row integrates the .noise output (``make noise``, signoff sim of the noise bench at tt, ss and ff) of the amplifier path (log core, DDA, references, with the P array as
 load) from 1 Hz to 10 MHz at 10 nA, 1.4 uA and 200 uA, and divides it by the LSB at VA. The sampling
 capacitors' kT/C (about 55 uV rms across both arrays, near 0.1 LSB) and the comparator's noise are not in it.
 

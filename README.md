@@ -199,4 +199,5 @@ model bench and the accuracy benches at tt, ss and ff and writes the model's tra
 10 nA to 200 uA with the transistor points (`doc/transfer.csv`, `doc/transfer.png`). `make dnl` measures each
 bit of the cdac in a 30-sample mismatch run (`signoff/records/records.toml`) and writes the DNL and INL through
 the model (`doc/dnl.csv`, `doc/dnl.png`). `make supply_curve` runs the supply bench at each corner and VDDA
-(`doc/supply.csv`, `doc/supply.png`). `make flow` runs the SAR logic's flow alone.
+(`doc/supply.csv`, `doc/supply.png`), and `make noise` gives the datasheet's noise estimate from .noise at each
+corner. `make flow` runs the SAR logic's flow alone.
