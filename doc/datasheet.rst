@@ -47,7 +47,8 @@ Block diagram
    comparator (preamplifier, StrongARM, SR latch) --COMP--> SAR logic --> CODE[9:0], DONE
 
 The fractional code of a conversion is 511 + 512 (VA - VR) / VREF, where VREF is about 10.36 VT at the
-typical corner. The log core and the DDA input pairs are drawn; their layouts are shown at the end of this page.
+typical corner. The log core and the DDA input pairs are drawn, and their layouts are shown at the end of this
+page.
 
 Pins
 ----
@@ -162,7 +163,7 @@ from 30 fixed-seed samples at tt.
 
 The source column says where each figure comes from. "Extracted core" means the whole circuit simulated on
 transistors with the log core and the DDA pairs from their extracted layouts and the other blocks as
-schematics, in the CI run named in the README. "Model" means the real-number model with its parameters from
+schematics, in the CI run of commit 099e6eb. "Model" means the real-number model with its parameters from
 block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` recorded with the figure.
 
 .. list-table::
@@ -334,19 +335,19 @@ the code down. The sawtooth of about 1 % peak to peak is the quantization of the
 
    DNL and INL of the DAC through the model, with unit capacitor mismatch from a 30-sample run of the cdac.
 
-Each of the 30 samples gives each bit's top-plate step in the cdac alone, with the kit's capacitor mismatch, at
-tt (``make dnl``, schematic cdac). The model turns the steps into capacitors and converts a sweep of 65,536
-currents. The worst DNL over the 30 samples is +0.17 LSB at code 511 and the worst INL is -0.13 LSB, both
-against the endpoint line. The median of the samples' worst values is 0.09 LSB of DNL and 0.08 LSB of INL, and
-no code is missing (``doc/dnl.csv``).
+Each of the 30 samples gives each bit's top-plate step in the cdac alone, with the kit's capacitor mismatch, at tt
+(``make dnl`` at commit cdc8803, schematic cdac). The model turns the steps into capacitors and converts a sweep of
+65,536 currents. The worst DNL over the 30 samples is +0.17 LSB at code 511 and the worst INL is -0.13 LSB, both
+against the endpoint line. The typical figures in the table are the median of the samples' worst values, 0.09 LSB of
+DNL and 0.08 LSB of INL, and no code is missing (``doc/dnl.csv``).
 
 .. figure:: supply.png
 
    Analog supply current against VDDA at the three corners.
 
-The supply current is 35.3 uA at tt and grows with temperature, because the bias currents come from the PTAT
-core, to 46.3 uA at ff, 70 C and 1.98 V (``make supply_curve``, ``doc/supply.csv``). The specification's 40 uA is
-stated at tt, where it is met. The reference and input currents are not part of these figures.
+The supply current is 35.3 uA at tt and grows with temperature, because the bias currents come from the PTAT core,
+to 46.3 uA at ff, 70 C and 1.98 V (``make supply_curve`` at commit d06592f, ``doc/supply.csv``). The specification's
+40 uA is stated at tt, where it is met. The reference and input currents are not part of these figures.
 
 .. figure:: logcore_layout.png
 
@@ -360,8 +361,9 @@ What is not shown
 -----------------
 
 Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-noise row integrates the .noise output (``make noise``, signoff sim of the noise bench at tt, ss and ff) of the amplifier path (log core, DDA, references, with the P array as
-load) from 1 Hz to 10 MHz at 10 nA, 1.4 uA and 200 uA, and divides it by the LSB at VA. The sampling
+noise row integrates the .noise output of the amplifier path (log core, DDA and references, with the P array as
+load) from 1 Hz to 10 MHz at 10 nA, 1.4 uA and 200 uA, and divides it by the LSB at VA. ``make noise`` runs it
+at tt, ss and ff, and the figures in the table come from its run at commit 099e6eb. The sampling
 capacitors' kT/C (about 55 uV rms across both arrays, near 0.1 LSB) and the comparator's noise are not in it.
 
 The DAC, the references, the amplifier's gain stage and the comparator are not drawn, so their figures come

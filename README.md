@@ -89,8 +89,8 @@ prints.
 ## Results
 
 The figures below come from the schematic with the log core and the DDA pairs extracted, in the CI run of
-commit b9733a1 (`signoff run` on each configuration inside `.ci/run`). The simulations are deterministic, so
-later runs of the same circuits give the same figures. An accuracy figure is the worst of
+commit 099e6eb (`signoff run` on each configuration inside `.ci/run`), which gave the same figures as the run of
+commit b9733a1, where the circuits last changed. An accuracy figure is the worst of
 |fractional code - fit| + 0.5 LSB at its points, turned into percent of current, and every judged conversion
 follows a real conversion at the same current. A figure in bold is not met and is listed in `signoff/pending`.
 Rows that are stated at tt alone have no ss or ff figure.
@@ -136,12 +136,12 @@ The model and the logic are judged in the same configuration:
 
 | Row | Bench | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|---|
-| model_agreement (model against the extracted core at 1 uA) | model | at most 3 LSB | MA_TT | MA_SS | MA_FF | LSB |
-| logic_bench | sar_bench (RTL and model in Icarus) | 0 failures | LB | | | |
-| logic_route | sar_flow | 0 violations | LR | | | |
-| logic_setup_slack (slow and fast corners) | sar_flow | at least 0 ns | LS | | | ns |
-| logic_hold_slack (slow and fast corners) | sar_flow | at least 0 ns | LH | | | ns |
-| logic_derate | sar_flow | at least 5 % | LD | | | % |
+| model_agreement (model against the extracted core at 1 uA) | model | at most 3 LSB | 0.195 | 0.188 | 0.045 | LSB |
+| logic_bench | sar_bench (RTL and model in Icarus) | 0 failures | 0 | | | |
+| logic_route | sar_flow | 0 violations | 0 | | | |
+| logic_setup_slack (slow and fast corners) | sar_flow | at least 0 ns | 17.71 | | | ns |
+| logic_hold_slack (slow and fast corners) | sar_flow | at least 0 ns | 0.296 | | | ns |
+| logic_derate | sar_flow | at least 5 % | 5.0 | | | % |
 
 The crossings outside CI, among them the recovery from IIN = 0, are in `doc/crossings.rst`.
 
@@ -171,8 +171,9 @@ Run the tests (unit tests of the measurement code, then `signoff run` on every c
     make test
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. On this machine (8 cores) the
-whole of `.ci/run` took 1722 s on a clean clone of commit b9733a1 with an empty HOME, most of it in the
-30-sample mismatch rows.
+whole of `.ci/run` took 2082 s on a clean clone of commit 099e6eb with an empty HOME, most of it in the
+30-sample mismatch rows. It ended with SIGNOFF OPEN for burdenlog, every failure on the pending list, and
+SIGNOFF PASS for logcore and dda_pairs.
 
 ## Layout of the project
 
@@ -194,7 +195,7 @@ committed file is more than 0.1 LSB out of date. `make crossings` runs each bloc
 crossings of the specification's ranges and the recovery from IIN = 0, which are too long for CI, and
 `doc/crossings.rst` records the results.
 
-Four records are made outside CI and committed with their generators named in them. `make transfer` runs the
+Three records are made outside CI and committed with their generators named in them. `make transfer` runs the
 model bench and the accuracy benches at tt, ss and ff and writes the model's transfer at 2,001 currents from
 10 nA to 200 uA with the transistor points (`doc/transfer.csv`, `doc/transfer.png`). `make dnl` measures each
 bit of the cdac in a 30-sample mismatch run (`signoff/records/records.toml`) and writes the DNL and INL through
