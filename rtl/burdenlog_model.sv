@@ -33,7 +33,7 @@ module burdenlog_model (
     // SAR logic and its analog side
     logic       sample, sample_top, strobe, precharge, comp;
     logic [9:0] dp;
-    real        vt, vref, held_va, held_vr;
+    real        vt, vref, held_va;
 
     burdenlog_sar sar (
         .clk       (clk),
@@ -163,10 +163,9 @@ module burdenlog_model (
         return vr + dda_gain * (vin - core_voltage(iref)) + dda_offset;
     endfunction
 
-    // hold VA and VR as the top plates open
+    // hold VA as the top plates open; VR is a fixed level
     always @(negedge sample_top) begin
         held_va = amplifier_output(iin);
-        held_vr = vr;
         va_sampled = held_va;
     end
 
@@ -175,12 +174,12 @@ module burdenlog_model (
     function automatic real top_difference(input logic [9:0] pattern);
         real sum_p, sum_n, total_p, total_n;
         sum_p = -cap_p[BITS] * held_va;
-        sum_n = -cap_n[BITS] * held_vr;
+        sum_n = -cap_n[BITS] * vr;
         total_p = cap_p[BITS] + parasitic_p;
         total_n = cap_n[BITS] + parasitic_n;
         for (int bit_index = 0; bit_index < BITS; bit_index++) begin
             sum_p += cap_p[bit_index] * ((pattern[bit_index] ? vref : 0.0) - held_va);
-            sum_n += cap_n[bit_index] * ((pattern[bit_index] ? 0.0 : vref) - held_vr);
+            sum_n += cap_n[bit_index] * ((pattern[bit_index] ? 0.0 : vref) - vr);
             total_p += cap_p[bit_index];
             total_n += cap_n[bit_index];
         end

@@ -18,7 +18,7 @@ def law_points(law, temp_c=27.0):
 def test_core_law_is_recovered():
     print("fitting a known Gummel-Poon law")
     currents, voltages = law_points(LAW)
-    law, worst_mv, _ = model.fit_core_law(currents, voltages, 27.0)
+    law, worst_mv = model.fit_core_law(currents, voltages, 27.0)
     assert worst_mv < 0.01
     assert law["core_nf"] == pytest.approx(LAW["core_nf"], rel=2e-3)
     assert law["core_ne"] == pytest.approx(LAW["core_ne"], rel=0.05)
@@ -29,7 +29,7 @@ def test_core_law_follows_a_doubled_saturation_current():
     print("fitting a law with twice the saturation current")
     doubled = dict(LAW, core_is=2 * LAW["core_is"], core_ise=2 * LAW["core_ise"])
     currents, voltages = law_points(doubled)
-    law, worst_mv, _ = model.fit_core_law(currents, voltages, 27.0)
+    law, worst_mv = model.fit_core_law(currents, voltages, 27.0)
     vt = model.thermal_voltage(27.0)
     shift = model.law_voltage([1e-6], LAW, vt)[0] - model.law_voltage([1e-6], law, vt)[0]
     assert worst_mv < 0.01

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from tools import revision
+
 BITS = 10
 CODES = 2 ** BITS
 NAMES = [str(bit) for bit in range(BITS)] + ["all"]
@@ -170,16 +172,6 @@ def sample_folders(run, samples):
     return dict(sorted(folders.items()))
 
 
-def commit():
-    """Short commit of the project, marked when files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown commit"
-    return head.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
-
-
 def seed_of(folder):
     match = re.search(r"^\.option\s+seed=(\d+)", (folder / "run.sp").read_text(), re.MULTILINE)
     if not match:
@@ -280,7 +272,7 @@ def main(argv=None):
     seeds = sorted(seed_of(folder) for folder in folders.values())
     source = (f"the real-number model in Icarus with the capacitors of the schematic cdac mismatch run in "
               f"{options.run} (bench dac_weights, {len(folders)} samples at tt, seeds {seeds[0]} to {seeds[-1]}) "
-              f"at commit {commit()}; endpoint DNL and INL in LSB, each DNL within sweep_resolution_lsb")
+              f"at commit {revision.commit()}; endpoint DNL and INL in LSB, each DNL within sweep_resolution_lsb")
     nominal = Path(options.nominal).read_text()
     work = Path(options.work)
     work.mkdir(parents=True, exist_ok=True)

@@ -62,7 +62,6 @@ def fit_core_law(currents, voltages, temp_c, iterations=200):
     vt = thermal_voltage(temp_c)
     order = numpy.argsort(currents)
     currents, voltages = currents[order], voltages[order]
-    names = ["core_is", "core_nf", "core_ise", "core_ne", "core_ikf"]
 
     # the recombination exponent is kept above 1 and the others positive through their logarithms
     def law_of(x):
@@ -103,7 +102,7 @@ def fit_core_law(currents, voltages, temp_c, iterations=200):
             break
     law = law_of(x)
     worst_mv = 1e3 * float(numpy.max(numpy.abs(law_voltage(currents, law, vt) - voltages)))
-    return law, worst_mv, names
+    return law, worst_mv
 
 
 def law_voltage(currents, law, vt):
@@ -235,8 +234,8 @@ def block_parameters(folder, header, netlist, temp_c):
     """Run the block decks and return the model's parameters with the quality of each fit."""
     includes = [header, netlist]
     core = records(run_ngspice(compose(DECKS / "core.sp", folder, "core", includes)), "core")
-    law, core_error_mv, _ = fit_core_law([point["iin"] for point in core], [point["vin"] for point in core],
-                                         temp_c)
+    law, core_error_mv = fit_core_law([point["iin"] for point in core], [point["vin"] for point in core],
+                                     temp_c)
     amplifier_points = records(run_ngspice(compose(DECKS / "amplifier.sp", folder, "amplifier", includes)),
                                "amplifier")
     amplifier, amplifier_error_mv = amplifier_parameters(amplifier_points, temp_c)
@@ -244,7 +243,7 @@ def block_parameters(folder, header, netlist, temp_c):
 
     # judge the comparator at the top plates' common mode near 1 uA
     vref = amplifier["k_ratio"] * thermal_voltage(temp_c)
-    common_mode = float(os.environ.get("SIGNOFF_VMID", "1.2")) + vref / 2 - amplifier["vr"]
+    common_mode = float(os.environ["SIGNOFF_VMID"]) + vref / 2 - amplifier["vr"]
     comparator_deck = compose(DECKS / "comparator.sp", folder, "comparator", includes,
                               [(".param cm=0.75", f".param cm={common_mode:.4f}")])
     offset = comparator_offset(records(run_ngspice(comparator_deck), "decision"))

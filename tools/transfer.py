@@ -59,9 +59,9 @@ def corner_record(folder, corner, fit):
         raise ValueError(f"no model parameters at {parameters}, so the model bench did not run at {corner}")
     work = Path(folder) / "transfer"
     work.mkdir(exist_ok=True)
-    modelled = model.run_model(work, parameters.resolve(), currents())
     measured = transistor_points(folder)
-    beside = model.run_model(work, parameters.resolve(), [point[0] for point in measured])
+    points = model.run_model(work, parameters.resolve(), currents() + [point[0] for point in measured])
+    modelled, beside = points[:POINTS], points[POINTS:]
     print(f"{corner}: {len(modelled)} model points, {len(measured)} transistor points", flush=True)
     return modelled, measured, beside
 
