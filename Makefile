@@ -63,7 +63,7 @@ fit: all
 
 # each block's shortest bench at the crossings of the ranges, and recovery from IIN = 0, outside CI
 CROSSINGS := signoff/crossings/crossings.toml
-CROSSING_BENCHES := dda_loop dda_sweep refbuf_loop ptat_start cdac_settle comparator_offset bandwidth tracking
+CROSSING_BENCHES := dda_loop dda_sweep refbuf_loop ptat_start cdac_settle comparator_offset bandwidth accuracy_low
 CROSSING_CORNERS := ss ff_low_supply ff_passives_high ss_passives_low
 
 crossings: all

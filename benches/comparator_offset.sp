@@ -7,10 +7,10 @@
 vdd VDD_SOURCE 0 {vdd}
 rdd VDD_SOURCE VDD 2
 
-* input ramp, -2 mV to +2 mV and back around the common mode
-* Each strobe sees a step of 20 uV.
+* input ramp, -1 mV to +1 mV and back around the common mode
+* Each strobe sees a step of 20 uV. The 30 samples trip between -0.52 and +0.57 mV, well inside the window.
 * Both outputs rise together while the latch resolves, so each decision is read late in its strobe.
-vdiff DIFF 0 pwl(0 -2m 200u 2m 400u -2m)
+vdiff DIFF 0 pwl(0 -1m 100u 1m 200u -1m)
 epos INP_SOURCE 0 value={cm + v(DIFF)/2}
 eneg INN_SOURCE 0 value={cm - v(DIFF)/2}
 rinp INP_SOURCE INP 1k
@@ -31,8 +31,8 @@ xdut VDD 0 IBIAS INP INN CLK OUTP OUTN comparator
 
 .control
 save v(DIFF) v(OUTP) v(OUTN) i(vdd)
-tran 10n 400u
-meas tran idd_mean avg i(vdd) from=1u to=400u
+tran 10n 200u 0 100n
+meas tran idd_mean avg i(vdd) from=1u to=200u
 let comparator_ua = -1e6*idd_mean
 print comparator_ua
 
@@ -42,17 +42,17 @@ let outputs = v(OUTP) - v(OUTN)
 let up_v = 1
 let down_v = 1
 let strobe = 2
-while strobe < 400
+while strobe < 200
   let index = 100*strobe + 95
   if up_v > 0.5
-    if strobe < 200
+    if strobe < 100
       if outputs[index] > 0
         let up_v = v(DIFF)[index]
       end
     end
   end
   if down_v > 0.5
-    if strobe >= 200
+    if strobe >= 100
       if outputs[index] < 0
         let down_v = v(DIFF)[index]
       end

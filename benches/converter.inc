@@ -1,6 +1,9 @@
 * burdenlog converter harness
 
 .param vdd=1.8 vmid=1.2
+
+* transient solver
+.options klu
 .include ../spice/burdenlog.spice
 
 * supplies

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from tests.synthetic import ideal_run
-from tools import conversion, figures
+from tools import conversion, figures, trim
 from tools.fit import Fit, measured_points, read, staleness, write
 
 
@@ -327,19 +327,17 @@ def test_recovery_names_no_predecessor(tmp_path):
     assert [result.code for _, result in judged] == [5, 11, 13]
 
 
-def test_mismatch_figure_at_the_range_ends(tmp_path, monkeypatch, capsys):
-    print("the mismatch benches at 10 nA and 200 uA print the worst-sign error against the committed fit")
+def test_mismatch_figure_at_the_range_ends(tmp_path):
+    print("the mismatch bench at 10 nA and 200 uA gives the worst-sign error against the committed fit")
     fit = read()
-    for bench, current in (("mismatch_10n", 1e-8), ("mismatch_200u", 2e-4)):
+    for name, current in (("conversion_10n", 1e-8), ("conversion_200u", 2e-4)):
         exact = fit.code(current) + 0.5 + 1.5
-        folder = run_folder(tmp_path / bench, [exact - 0.2, exact],
+        folder = run_folder(tmp_path / name, [exact - 0.2, exact],
                             raw=[f"raw data=run_0 iin={current:g} conversion=1 previous=0"])
-        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-        figures.main(["figures", bench])
-        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
-        assert float(printed["error_pct"]) == pytest.approx(worst_pct(2.0, fit.slope), abs=1e-4)
-    with pytest.raises(SystemExit):
-        figures.main(["figures", "mismatch_1n"])
+        _, error = trim.conversion_error(folder, (folder / "run.log").read_text(), current, fit)
+        assert error == pytest.approx(worst_pct(2.0, fit.slope), abs=1e-4)
+    with pytest.raises(ValueError):
+        trim.conversion_error(folder, (folder / "run.log").read_text(), 1e-6, fit)
 
 
 def supply_folder(tmp_path, inputs, raw):

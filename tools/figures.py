@@ -101,13 +101,12 @@ def supply_shift(folder, log_text):
     return max(abs(shift) for shift in shifts.values())
 
 
-ERROR_BENCHES = ("accuracy", "accuracy_low", "mismatch", "mismatch_10n", "mismatch_200u")
+ERROR_BENCHES = ("accuracy", "accuracy_low")
 
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|mismatch|mismatch_10n|"
-                         "mismatch_200u|recovery|supply_step")
+        raise SystemExit("usage: python3 -m tools.figures steps|accuracy|accuracy_low|slope|recovery|supply_step")
     bench, folder = argv[1], Path(os.environ.get("SIGNOFF_DIR", "."))
     if bench not in ERROR_BENCHES + ("steps", "slope", "recovery", "supply_step"):
         raise SystemExit(f"no figures for a bench named {bench}")

@@ -1,6 +1,4 @@
-* burdenlog 10 nA conversion for mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include converter.inc
+* burdenlog 10 nA conversion of a mismatch sample
 
 iin 0 iin dc 10n
 
@@ -9,11 +7,10 @@ set wr_singlescale
 set wr_vecnames
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn)
-
 * judge the third conversion, because the first one after the operating point misses the tracking kick
 tran 20n 150.2u
-wrdata mismatch_10n v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
+wrdata conversion_10n v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=mismatch_10n iin=1e-08 conversion=2 previous=1"
+echo "raw data=conversion_10n iin=1e-08 conversion=2 previous=1"
 .endc
 .end

@@ -1,17 +1,0 @@
-* burdenlog 1 uA conversion for mismatch samples
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include converter.inc
-
-iin 0 iin dc 1u
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.topp) v(xdut.topn)
-tran 20n 100.2u
-wrdata mismatch v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-+ v(code1) v(code0) v(xdut.topp) v(xdut.topn)
-echo "raw data=mismatch iin=1e-06 conversion=1 previous=0"
-.endc
-.end

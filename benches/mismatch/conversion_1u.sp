@@ -1,0 +1,15 @@
+* burdenlog 1 uA conversion of a mismatch sample
+
+iin 0 iin dc 1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xdut.topp) v(xdut.topn)
+tran 20n 100.2u
+wrdata conversion_1u v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
++ v(code1) v(code0) v(xdut.topp) v(xdut.topn)
+echo "raw data=conversion_1u iin=1e-06 conversion=1 previous=0"
+.endc
+.end

@@ -1,0 +1,190 @@
+"""Mismatch samples before trim, and the production trim of each sample."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from tools import conversion, figures, fit as fitting, model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "mismatch"
+BITS = 7
+DEFAULT_WORD = 64
+# K rises by this share of its default value for each step of the word (ktrim's fine tap)
+STEP = 0.0008
+CONVERTED = (("conversion_10n", 10e-9), ("conversion_200u", 200e-6), ("conversion_1u", 1e-6))
+JUDGED = (10e-9, 1e-6, 200e-6)
+TEMPERATURES = (27.0, 0.0, 70.0)
+FINGERPRINT_LSB = 1e-3
+POINT = re.compile(r"^point temp=(\S+) word=(\S+) iin=(\S+) code=(\S+)$")
+FINGERPRINT = re.compile(r"^fingerprint code=(\S+)$")
+
+
+def word_for_slope(word, slope, target):
+    """The word, unrounded, that brings a measured slope to the target.
+
+    The slope falls as 1/K, and K follows the tap's resistance, which is a straight line in the word with one
+    STEP of the default K a step, so K(w) / K(word) = (1/STEP - DEFAULT_WORD + w) / (1/STEP - DEFAULT_WORD + word).
+    """
+    if not slope > 0 or not target > 0:
+        raise ValueError(f"slopes of {slope:g} and {target:g} codes a decade cannot be trimmed")
+    base = 1 / STEP - DEFAULT_WORD
+    return (base + word) * slope / target - base
+
+
+def tester_word(word, slope, target):
+    """The nearest word in range, and whether the part needed one outside it."""
+    wanted = round(word_for_slope(word, slope, target))
+    chosen = min(max(wanted, 0), 2 ** BITS - 1)
+    return chosen, chosen != wanted
+
+
+def slope_of(codes, word, temp=27.0):
+    """Codes a decade between the fit's two currents at one word and temperature."""
+    low, high = codes[temp, word, fitting.LOW], codes[temp, word, fitting.HIGH]
+    return (high - low) / (math.log10(fitting.HIGH) - math.log10(fitting.LOW))
+
+
+def part_offset(codes, word, fit, shift):
+    """The per-part offset constant, in LSB: the mean distance of the tester's two codes from the fit."""
+    return sum(codes[27.0, word, current] + shift - fit.code(current)
+               for current in (fitting.LOW, fitting.HIGH)) / 2
+
+
+def trimmed_error(code, current, fit):
+    """Error of the expanded current in percent, as for a conversion: |fractional - fit| + 0.5 LSB."""
+    result = conversion.Conversion(round(code), code, math.nan, math.nan)
+    return figures.error_pct({"iin": current}, result, fit)
+
+
+def read_points(log_text):
+    """Operating-point codes by (temperature, word, current), and the run's fingerprint."""
+    codes, fingerprint = {}, None
+    for line in log_text.split("\n"):
+        line = line.strip()
+        if match := FINGERPRINT.match(line):
+            fingerprint = float(match[1])
+        elif match := POINT.match(line):
+            try:
+                temp, word, current, code = (float(value) for value in match.groups())
+            except ValueError as error:
+                raise ValueError(f"garbled point line: {line!r}") from error
+            codes[temp, int(round(word)), current] = code
+        elif line.startswith(("point", "fingerprint")):
+            raise ValueError(f"garbled point line: {line!r}")
+    if fingerprint is None or not codes:
+        raise ValueError("the operating-point run printed no fingerprint or no point")
+    return codes, fingerprint
+
+
+def close_keys(codes):
+    """The same table with its currents snapped to the values that were asked for."""
+    wanted = (fitting.LOW, fitting.HIGH) + JUDGED
+    snapped = {}
+    for (temp, word, current), code in codes.items():
+        match = [value for value in wanted if math.isclose(current, value, rel_tol=1e-4)]
+        if len(match) != 1:
+            raise ValueError(f"a point at {current:g} A was not asked for")
+        snapped[temp, word, match[0]] = code
+    return snapped
+
+
+def run_points(folder, includes, name, temperatures, words, currents, supply):
+    substitutions = [("compose temperatures values 27", "compose temperatures values " + " ".join(f"{t:g}" for t in temperatures)),
+                     ("compose words values 64", "compose words values " + " ".join(str(w) for w in words)),
+                     ("compose currents values 1e-06", "compose currents values " + " ".join(f"{c:g}" for c in currents)),
+                     ("let supply = 1.8", f"let supply = {supply:g}")]
+    deck = model.compose(DECKS / "points.sp", folder, name, includes, substitutions)
+    codes, fingerprint = read_points(model.run_ngspice(deck))
+    codes = close_keys(codes)
+    missing = [(t, w, c) for t in temperatures for w in words for c in currents if (t, w, c) not in codes]
+    if missing:
+        raise ValueError(f"{name} printed no code at {missing[0]}")
+    return codes, fingerprint
+
+
+def conversion_error(folder, log_text, current, fit):
+    """The judged conversion of one run, after its predecessor, with its error against the fit."""
+    ((point, result),) = conversion.point_conversions(folder, log_text)
+    if not math.isclose(point["iin"], current, rel_tol=1e-6):
+        raise ValueError(f"the run converted {point['iin']:g} A instead of {current:g} A")
+    return result, figures.error_pct(point, result, fit)
+
+
+def converted(folder, includes, fit):
+    """The untrimmed conversions of the sample: its fractional code and error at each current."""
+    results = {}
+    for name, current in CONVERTED:
+        log = model.run_ngspice(model.compose(DECKS / f"{name}.sp", folder, name, includes))
+        results[current] = conversion_error(folder, log, current, fit)
+    return results
+
+
+def agreement(fractional, points):
+    """The mean offset of the conversions from the operating-point codes, and the largest departure from it."""
+    differences = [fractional[current] - points[current] for current in fractional]
+    shift = sum(differences) / len(differences)
+    return shift, max(abs(difference - shift) for difference in differences)
+
+
+def bench():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    includes = [header, netlist, model.top_level(folder), model.converter_harness(folder)]
+    fit = fitting.read()
+
+    # untrimmed conversions
+    print("converting 10 nA, 200 uA and 1 uA before trim", flush=True)
+    results = converted(folder, includes, fit)
+    for current, (result, error) in sorted(results.items()):
+        print(f"fractional_{current:g}a = {result.fractional:.4f}")
+    print(f"error_10n_pct = {results[10e-9][1]:.4f}")
+    print(f"error_200u_pct = {results[200e-6][1]:.4f}")
+    print(f"error_pct = {results[1e-6][1]:.4f}")
+
+    # operating points at the default word
+    print("finding the trim word from operating points", flush=True)
+    first, fingerprint = run_points(folder, includes, "points_default", [27.0], [DEFAULT_WORD],
+                                    [fitting.LOW, fitting.HIGH] + list(JUDGED), supply)
+    shift, worst = agreement({current: result.fractional for current, (result, _) in results.items()},
+                             {current: first[27.0, DEFAULT_WORD, current] for current in JUDGED})
+    print(f"conversion_shift_lsb = {shift:.4f}")
+    print(f"trim_agreement_lsb = {worst:.4f}")
+
+    # tester's search, once and once more
+    untrimmed_slope = slope_of(first, DEFAULT_WORD)
+    word, clipped = tester_word(DEFAULT_WORD, untrimmed_slope, fit.slope)
+    second, again = run_points(folder, includes, "points_first", [27.0], [word], [fitting.LOW, fitting.HIGH], supply)
+    word, clipped = tester_word(word, slope_of(second, word), fit.slope)
+
+    # trimmed codes at every temperature with the same words
+    print(f"judging trim word {word} at 27, 0 and 70 C", flush=True)
+    final, last = run_points(folder, includes, "points_trimmed", list(TEMPERATURES), [word],
+                             [fitting.LOW, fitting.HIGH] + list(JUDGED), supply)
+    if max(abs(again - fingerprint), abs(last - fingerprint)) > FINGERPRINT_LSB:
+        raise ValueError("the operating-point runs disagree at the default word, so they hold different samples")
+    offset = part_offset(final, word, fit, shift)
+    worst_by_current = {}
+    for temp in TEMPERATURES:
+        for current in JUDGED:
+            error = trimmed_error(final[temp, word, current] + shift - offset, current, fit)
+            print(f"trimmed_{current:g}a_{temp:g}c_pct = {error:.4f}")
+            worst_by_current[current] = max(worst_by_current.get(current, 0.0), error)
+
+    print(f"untrimmed_slope = {untrimmed_slope:.4f}")
+    print(f"trimmed_slope = {slope_of(final, word):.4f}")
+    print(f"trim_word = {word}")
+    print(f"trim_word_clipped = {int(clipped)}")
+    print(f"part_offset_lsb = {offset:.4f}")
+    print(f"trimmed_10n_pct = {worst_by_current[10e-9]:.4f}")
+    print(f"trimmed_1u_pct = {worst_by_current[1e-6]:.4f}")
+    print(f"trimmed_200u_pct = {worst_by_current[200e-6]:.4f}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["bench"]:
+        sys.exit("usage: python3 -m tools.trim bench")
+    bench()
