@@ -9,16 +9,19 @@ module model_dnl_tb;
     real        iin = 0.0;
     logic [9:0] code;
     logic       done;
-    real        fractional, va_sampled;
+    real        fractional, corrected, va_sampled;
 
     burdenlog_model dut (
         .clk       (clk),
         .rst_n     (rst_n),
-        .iin       (iin),
-        .code      (code),
-        .done      (done),
-        .fractional(fractional),
-        .va_sampled(va_sampled)
+        .iin        (iin),
+        .trim_k     (7'd64),
+        .part_offset(0.0),
+        .code       (code),
+        .done       (done),
+        .fractional (fractional),
+        .corrected  (corrected),
+        .va_sampled (va_sampled)
     );
 
     // clock, 1 MHz

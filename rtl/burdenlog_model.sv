@@ -6,9 +6,12 @@ module burdenlog_model (
     input  logic       clk,
     input  logic       rst_n,
     input  real        iin,
+    input  logic [6:0] trim_k,
+    input  real        part_offset,
     output logic [9:0] code,
     output logic       done,
     output real        fractional,
+    output real        corrected,
     output real        va_sampled
 );
 
@@ -16,6 +19,7 @@ module burdenlog_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real CHARGE = 1.602176634e-19;
     localparam real KELVIN = 273.15;
+    localparam int  DEFAULT_WORD = 64;
 
     // parameters from the block runs at one corner
     real temp_c;
@@ -23,17 +27,17 @@ module burdenlog_model (
     real core_is, core_nf, core_ise, core_ne, core_ikf;
     real dda_gain, dda_offset;
     real vr;
-    real k_ratio;
+    real k_ratio, trim_step;
     real cap_p [0:BITS];
     real cap_n [0:BITS];
     real parasitic_p, parasitic_n;
     real comparator_offset;
-    logic [13:0] scalars_read = '0;
+    logic [14:0] scalars_read = '0;
 
     // SAR logic and its analog side
     logic       sample, sample_top, strobe, precharge, comp;
     logic [9:0] dp;
-    real        vt, vref, held_va;
+    real        vt, held_va;
 
     burdenlog_sar sar (
         .clk       (clk),
@@ -71,6 +75,7 @@ module burdenlog_model (
         else if (name == "parasitic_p") begin parasitic_p = value; return mark_scalar(11); end
         else if (name == "parasitic_n") begin parasitic_n = value; return mark_scalar(12); end
         else if (name == "comparator_offset") begin comparator_offset = value; return mark_scalar(13); end
+        else if (name == "trim_step") begin trim_step = value; return mark_scalar(14); end
         else if (name.len() > 6 && name.substr(0, 3) == "cap_" && name.substr(5, 5) == "_") begin
             string side, index;
             int    bit_index;
@@ -119,19 +124,23 @@ module burdenlog_model (
         $fclose(file);
         if (scalars_read != '1)
             $fatal(1, "model: %s lacks a scalar parameter (read %b)", path, scalars_read);
-        if (found != 14 + 2 * (BITS + 1))
-            $fatal(1, "model: %s holds %0d parameters, not %0d", path, found, 14 + 2 * (BITS + 1));
+        if (found != 15 + 2 * (BITS + 1))
+            $fatal(1, "model: %s holds %0d parameters, not %0d", path, found, 15 + 2 * (BITS + 1));
         for (int bit_index = 0; bit_index <= BITS; bit_index++)
             if (!(cap_p[bit_index] > 0.0 && cap_n[bit_index] > 0.0))
                 $fatal(1, "model: capacitor %0d missing or not positive in %s", bit_index, path);
 
         if (!(iref > 0.0 && core_is > 0.0 && core_nf > 0.0 && core_ne > 0.0 && core_ikf > 0.0
-              && dda_gain > 0.0 && vr > 0.0 && k_ratio > 0.0))
+              && dda_gain > 0.0 && vr > 0.0 && k_ratio > 0.0 && trim_step > 0.0))
             $fatal(1, "model: a scale parameter in %s is missing or not positive", path);
 
         vt = BOLTZMANN * (temp_c + KELVIN) / CHARGE;
-        vref = k_ratio * vt;
     end
+
+    // reference of the trim word, K rising by trim_step of its default value a step
+    function automatic real reference;
+        return k_ratio * vt * (1.0 + trim_step * (int'(trim_k) - DEFAULT_WORD));
+    endfunction
 
     // one array's emitter current at an emitter-base voltage
     // Gummel-Poon forward law: ideal current over the high-injection factor, plus recombination.
@@ -172,7 +181,8 @@ module burdenlog_model (
     // top-plate voltages above VMID for a bottom-plate pattern
     // A set bit takes the P unit to VREF and the N unit to VSS; the dummies go to VSS.
     function automatic real top_difference(input logic [9:0] pattern);
-        real sum_p, sum_n, total_p, total_n;
+        real sum_p, sum_n, total_p, total_n, vref;
+        vref = reference();
         sum_p = -cap_p[BITS] * held_va;
         sum_n = -cap_n[BITS] * vr;
         total_p = cap_p[BITS] + parasitic_p;
@@ -197,6 +207,7 @@ module burdenlog_model (
         real step;
         step = (top_difference(10'h3ff) - top_difference(10'h000)) / 1023.0;
         fractional = code - top_difference(code) / step - 0.5;
+        corrected = fractional - part_offset;
     end
 
 endmodule

@@ -23,29 +23,35 @@ module sar_bench_tb;
     real        iin = 0.0;
     logic [9:0] code;
     logic       done;
-    real        fractional, va_sampled;
+    real        fractional, corrected, va_sampled;
+    logic [6:0] trim_k = 7'd64;
+    real        part_offset = 0.0;
 
     burdenlog_model dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .iin       (iin),
-        .code      (code),
-        .done      (done),
-        .fractional(fractional),
-        .va_sampled(va_sampled)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .iin        (iin),
+        .trim_k     (trim_k),
+        .part_offset(part_offset),
+        .code       (code),
+        .done       (done),
+        .fractional (fractional),
+        .corrected  (corrected),
+        .va_sampled (va_sampled)
     );
 
     // clock, 1 MHz
     always #500 clk = ~clk;
 
     // DAC parameters, read from the model's own file
-    real temp_c, vr, k_ratio, parasitic_p, parasitic_n, comparator_offset, vref;
+    real temp_c, vr, k_ratio, trim_step, parasitic_p, parasitic_n, comparator_offset, vref;
     real cap_p [0:BITS];
     real cap_n [0:BITS];
 
     int  failures = 0;
     real currents [0:CURRENTS - 1];
     real range_va [0:CURRENTS - 1];
+    int  range_code [0:CURRENTS - 1];
 
     // count one failed check
     task automatic fail(input string message);
@@ -58,6 +64,7 @@ module sar_bench_tb;
         if (name == "temp_c") temp_c = value;
         else if (name == "vr") vr = value;
         else if (name == "k_ratio") k_ratio = value;
+        else if (name == "trim_step") trim_step = value;
         else if (name == "parasitic_p") parasitic_p = value;
         else if (name == "parasitic_n") parasitic_n = value;
         else if (name == "comparator_offset") comparator_offset = value;
@@ -80,6 +87,7 @@ module sar_bench_tb;
         temp_c = -1e9;
         vr = -1.0;
         k_ratio = -1.0;
+        trim_step = -1.0;
         parasitic_p = -1.0;
         parasitic_n = -1.0;
         comparator_offset = -1e9;
@@ -103,7 +111,8 @@ module sar_bench_tb;
         end
         $fclose(file);
 
-        if (temp_c < -KELVIN || vr <= 0.0 || k_ratio <= 0.0 || parasitic_p < 0.0 || parasitic_n < 0.0
+        if (temp_c < -KELVIN || vr <= 0.0 || k_ratio <= 0.0 || trim_step <= 0.0 || parasitic_p < 0.0
+            || parasitic_n < 0.0
             || comparator_offset < -1e8)
             $fatal(1, "sar_bench_tb: %s lacks a parameter of the code rule", path);
 
@@ -117,7 +126,13 @@ module sar_bench_tb;
                        bit_index, path);
         end
 
-        vref = k_ratio * BOLTZMANN * (temp_c + KELVIN) / CHARGE;
+        set_word(7'd64);
+    endtask
+
+    // apply a trim word and the VREF that the rule expects from it
+    task automatic set_word(input logic [6:0] word);
+        trim_k = word;
+        vref = k_ratio * BOLTZMANN * (temp_c + KELVIN) / CHARGE * (1.0 + trim_step * (int'(word) - 64));
     endtask
 
     // trial code at which the P top plate crosses the N top plate plus the offset
@@ -304,6 +319,9 @@ module sar_bench_tb;
     int   stuck_point [0:2] = '{55, 31, 22};
     int   stuck_trial [0:2] = '{0, 3, 9};
     logic last_decision, true_decision, held_decision;
+    logic [6:0] trim_words [0:1] = '{7'd0, 7'd127};
+    real  trim_offsets [0:1] = '{-1.75, 2.5};
+    int   trim_points [0:2] = '{0, 43, 86};
     int   expected;
 
     initial begin
@@ -324,6 +342,7 @@ module sar_bench_tb;
             wait_done("range");
             check_code("range", currents[point]);
             range_va[point] = va_sampled;
+            range_code[point] = code;
             if (point == BELOW && code !== 10'd0)
                 fail($sformatf("range: %g A below the range gives code %0d, not 0", currents[point], code));
             if (point == ABOVE && code !== 10'd1023)
@@ -404,6 +423,29 @@ module sar_bench_tb;
         wait_done("reset");
         check_code("reset", currents[70]);
         $display("reset: 2 resets and the conversions after them, %0d failed checks", failures - group_start);
+
+        // trimmed part: a high and a low word with a part offset, the input changed at each DONE
+        // The new word reaches the rule at the DONE before its first conversion, which then samples with it.
+        group_start = failures;
+        for (int test = 0; test < $size(trim_words); test++) begin
+            @(posedge done);
+            set_word(trim_words[test]);
+            part_offset = trim_offsets[test];
+            for (int point = 0; point < $size(trim_points); point++) begin
+                iin = currents[trim_points[point]];
+                wait_done("trim");
+                check_code("trim", currents[trim_points[point]]);
+                if (corrected != fractional - part_offset)
+                    fail($sformatf("trim: corrected code %.4f for fractional %.4f and part offset %.4f",
+                                   corrected, fractional, part_offset));
+                if (trim_points[point] == RANGE_POINTS - 1
+                    && (trim_words[test] > 7'd64) != (code < range_code[RANGE_POINTS - 1]))
+                    fail($sformatf("trim: word %0d gives code %0d at 200 uA against %0d at word 64",
+                                   trim_words[test], code, range_code[RANGE_POINTS - 1]));
+            end
+        end
+        $display("trim: words 0 and 127 with part offsets, %0d conversions, %0d failed checks",
+                 $size(trim_words) * $size(trim_points), failures - group_start);
 
         $display("failures = %0d", failures);
         $finish;
