@@ -22,7 +22,10 @@ xlog IN REF 0 logcore
 * reference path and VR follower as in the top level
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
 xrefbuf VDD 0 IB2 VPTAT VREF refbuf
-xvrbuf VDD 0 IB3 REF VR refbuf
+xvrbuf VDD 0 IB3 VR_INPUT VR refbuf
+
+* VR follower input, moved to the top of REF's range for the well check
+vvrinput VR_INPUT REF dc 0
 
 * bias receivers of the amplifier and the comparator
 xgainbias IB1 IB1 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -33,7 +36,8 @@ xload_ref VREF 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xload_vr VR 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 .control
-save v(VDD) v(VPTAT) v(VREF) v(VR)
+save v(VDD) v(VPTAT) v(VREF) v(VR) v(REF) v(VR_INPUT)
++ v(xrefbuf.WELL) v(xrefbuf.TAIL) v(xvrbuf.WELL) v(xvrbuf.TAIL)
 tran 20n 70u
 
 * values just before the step, 5 us after it, and the largest excursion over the next 60 us
@@ -49,17 +53,34 @@ meas tran vref_high max v(VREF) from=$&before to=70u
 meas tran vref_low min v(VREF) from=$&before to=70u
 meas tran vdd_before find v(VDD) at=$&before
 meas tran vdd_after find v(VDD) at=$&after
+meas tran well_before find v(xrefbuf.WELL) at=$&before
+meas tran well_after find v(xrefbuf.WELL) at=$&after
 
 let vptat_step_uv = 1e6*(vptat_after - vptat_before)
 let vref_step_uv = 1e6*(vref_after - vref_before)
 let vr_step_uv = 1e6*(vr_after - vr_before)
 let vdd_step_mv = 1000*(vdd_after - vdd_before)
+let well_step_uv = 1e6*(well_after - well_before)
 let vref_peak_uv = 1e6*(vref_high - vref_before)
 if vref_before - vref_low > vref_high - vref_before
   let vref_peak_uv = 1e6*(vref_low - vref_before)
 end
 let vref_change_uv = abs(vref_step_uv)
-print vdd_step_mv vptat_step_uv vr_step_uv vref_peak_uv
+print vdd_step_mv well_step_uv vptat_step_uv vr_step_uv vref_peak_uv
 print vref_step_uv vref_change_uv
+
+* check each pair's well against its tail, with the VR follower also at REF = 0.68 V
+* A tail above its well would forward-bias the pair's sources into the well.
+op
+let well_margin_ref_mv = 1000*(v(xrefbuf.WELL) - v(xrefbuf.TAIL))
+let well_margin_vr_mv = 1000*(v(xvrbuf.WELL) - v(xvrbuf.TAIL))
+let well_below_vdd_mv = 1000*(v(VDD) - v(xrefbuf.WELL))
+print well_margin_ref_mv well_margin_vr_mv well_below_vdd_mv
+let shift = 0.68 - v(REF)
+alter vvrinput dc = $&shift
+op
+let well_margin_vr_top_mv = 1000*(v(xvrbuf.WELL) - v(xvrbuf.TAIL))
+let vr_top_input_v = v(VR_INPUT)
+print well_margin_vr_top_mv vr_top_input_v
 .endc
 .end

@@ -16,10 +16,51 @@ xpb PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58
 xpt TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=58 l=4 nf=29 ad=16.82 as=16.82 pd=116.58 ps=116.58
 
 * input pair, deep weak inversion for gm above 60 uS at 3.6 uA a side
-* Tie the n-well to VDD, not to TAIL. Most of a weakly inverted gate's capacitance goes to the body,
+* Tie the n-well to WELL, not to TAIL. Most of a weakly inverted gate's capacitance goes to the body,
 * and a well on TAIL put several pF between each DAC kick and VIN. It costs about 0.15 V of headroom.
-xpin PDIN VIN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
-xpip PDOUT VOUT TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+xpin PDIN VIN TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+xpip PDOUT VOUT TAIL WELL sky130_fd_pr__pfet_01v8_lvt w=384 l=4 nf=48 ad=111.36 as=111.36 pd=768.58 ps=768.58
+
+* pair well, VDD through 10 MOhm and 22 pF to VSS
+* A well on VDD put each gate's 1.9 pF to its body between a supply step and VIN, and VREF followed.
+* The filter holds WELL at VDD in DC and still for DAC kicks, and passes a supply step with a time
+* constant of 220 us (ff) to 330 us (ss). Its legs can lie under the plates.
+xrwell1 VDD rwell1 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell2 rwell1 rwell2 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell3 rwell2 rwell3 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell4 rwell3 rwell4 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell5 rwell4 rwell5 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell6 rwell5 rwell6 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell7 rwell6 rwell7 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell8 rwell7 rwell8 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell9 rwell8 rwell9 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell10 rwell9 rwell10 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell11 rwell10 rwell11 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell12 rwell11 rwell12 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell13 rwell12 rwell13 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell14 rwell13 rwell14 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell15 rwell14 rwell15 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell16 rwell15 rwell16 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell17 rwell16 rwell17 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell18 rwell17 rwell18 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell19 rwell18 rwell19 VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrwell20 rwell19 WELL VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xcw1 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcw2 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcw3 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcw4 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcw5 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+xcw6 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
+
+* well start-up switch, on until the bias has charged its gate
+* With the filter and a diode from VDD alone, the well still charged for about 1 ms after a supply ramp,
+* VPTAT followed its slope, and ptat_start took 44 to 51 us at ss. The switch holds WELL on VDD until about
+* 30 us (ff) to 100 us (ss) after a fast ramp, and its pull-up draws nothing once START sits at VDD.
+* A regular-threshold switch leaks little at VSG = 0 and still charges the well within 10 us of a 1 us ramp.
+xwellstart WELL START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* An eighth of a master unit's W/L, charging 1.8 pF, sets the delay.
+xstartpull START PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcstart START VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * pair cascodes, gates at VSS
 * They hold both pair drains near 0.6 to 0.8 V whatever VOUT is, so the pair sees no drain difference.
