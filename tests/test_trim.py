@@ -77,7 +77,8 @@ def test_read_points():
     print("reading a fingerprint and two points")
     log = ("fingerprint code=480.123\n"
            "point temp=27 word=64 iin=1e-07 code=300.5\n"
-           "point temp=0 word=77 iin=0.0002 code=1001.25\n")
+           "point temp=0 word=77 iin=0.0002 code=1001.25\n"
+           "fingerprint code=480.1232\n")
     codes, fingerprint = trim.read_points(log)
     assert fingerprint == pytest.approx(480.123)
     assert codes[27.0, 64, 1e-07] == pytest.approx(300.5)
@@ -87,7 +88,9 @@ def test_read_points():
 def test_read_points_refuses_garbled_and_missing_lines():
     print("refusing a garbled point, a run without a fingerprint and a point not asked for")
     with pytest.raises(ValueError):
-        trim.read_points("fingerprint code=480\npoint temp=27 word=64 iin=1e-07 code=nope\n")
+        trim.read_points("fingerprint code=480\npoint temp=27 word=64 iin=1e-07 code=nope\nfingerprint code=480\n")
+    with pytest.raises(ValueError):
+        trim.read_points("fingerprint code=480\npoint temp=27 word=64 iin=1e-07 code=300\nfingerprint code=480.2\n")
     with pytest.raises(ValueError):
         trim.read_points("point temp=27 word=64 iin=1e-07 code=300\n")
     with pytest.raises(ValueError):

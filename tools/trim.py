@@ -61,11 +61,14 @@ def trimmed_error(code, current, fit):
 
 def read_points(log_text):
     """Operating-point codes by (temperature, word, current), and the run's fingerprint."""
-    codes, fingerprint = {}, None
+    codes, fingerprints = {}, []
     for line in log_text.split("\n"):
         line = line.strip()
         if match := FINGERPRINT.match(line):
-            fingerprint = float(match[1])
+            try:
+                fingerprints.append(float(match[1]))
+            except ValueError as error:
+                raise ValueError(f"garbled fingerprint line: {line!r}") from error
         elif match := POINT.match(line):
             try:
                 temp, word, current, code = (float(value) for value in match.groups())
@@ -74,9 +77,12 @@ def read_points(log_text):
             codes[temp, int(round(word)), current] = code
         elif line.startswith(("point", "fingerprint")):
             raise ValueError(f"garbled point line: {line!r}")
-    if fingerprint is None or not codes:
-        raise ValueError("the operating-point run printed no fingerprint or no point")
-    return codes, fingerprint
+    if len(fingerprints) != 2 or not codes:
+        raise ValueError(f"the operating-point run printed {len(fingerprints)} fingerprints, not 2, or no point")
+    if abs(fingerprints[1] - fingerprints[0]) > FINGERPRINT_LSB:
+        raise ValueError(f"the fingerprint moved from {fingerprints[0]:.4f} to {fingerprints[1]:.4f} across the "
+                         "resets, so the run lost its sample's mismatch")
+    return codes, fingerprints[0]
 
 
 def close_keys(codes):

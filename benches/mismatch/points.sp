@@ -56,5 +56,12 @@ while place < length(temperatures)
   end
   let place = place + 1
 end
+
+* fingerprint again after the resets, which must keep the sample's mismatch
+reset
+alter iin dc = 1u
+op
+let code = 512 + 512*(v(xdut.va) - v(xdut.vr))/v(xdut.vref)
+echo "fingerprint code=$&code"
 .endc
 .end

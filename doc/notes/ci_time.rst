@@ -1,0 +1,53 @@
+CPU time of the sign-off run
+============================
+
+A clean clone's ``.ci/run`` used 264 CPU-minutes, which a two-core machine cannot finish inside CI's 120 minutes.
+Almost all of it is the converter transients, and inside them the device evaluation (85 % of the samples of a
+``perf`` profile of one conversion are in ngspice itself, 0.1 % in the logic and the bridges). A conversion takes
+about 15,000 time points for 100 us, most of them in the 50 ns after each rising clock edge that sets the DAC or
+strobes the comparator.
+
+Each lever below was tried on the circuit as it stood at commit 1c619e3, with ``signoff sim`` on the extracted log
+core and pairs, and judged by whether any figure moved by more than 0.05 LSB or 1 % of its value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Lever
+     - Effect
+     - Kept
+   * - KLU for the converter transients (``.options klu`` in the harness)
+     - the same time points and figures to the last printed digit at ff, 10 nA (fractional codes 13.494 and
+       13.488, 1.9147 %), about 10 % less CPU for a 1 uA conversion run beside the old solver
+     - yes, never for .noise
+   * - largest step of 100 ns
+     - 14 % fewer iterations, but 10 nA at ff moved by +0.15 LSB (13.488 to 13.639) and the 70 C slope at ss by
+       0.06 codes a decade
+     - no
+   * - relative tolerance of 1e-3
+     - half the iterations, but 10 nA at ff moved by 0.55 LSB and slope_drift at ss from 0.032 to 0.154 %
+     - no
+   * - relative tolerance of 3e-4
+     - 16 % fewer iterations, 1 uA within 0.01 LSB, but 10 nA at ff moved by 0.43 LSB and slope_drift at ss to
+       0.089 %
+     - no
+   * - Gear integration
+     - 25 % more iterations
+     - no
+   * - device bypass
+     - wrong codes (1023 before a conversion at 1 uA)
+     - no
+   * - comparator offset ramp of -1 to +1 mV in 200 us instead of -2 to +2 mV in 400 us, the same 20 uV a strobe
+     - sigma 0.246 mV at 0.62 V and 1.02 V (0.247 and 0.246 mV before), every sample tripping between -0.52 and
+       +0.57 mV, and 13 CPU-minutes for the 60 runs against 29 before
+     - yes
+   * - the 10 nA tracking error read from the accuracy_low transient, lengthened from 150 to 200 us
+     - the same transient as the tracking bench, which is no longer run
+     - yes
+   * - the three mismatch conversions and the trim search in one command bench
+     - the same three decks per sample, and the trim reads operating points only, so it adds no transient
+     - yes
+
+The relative tolerance stays at 1e-4. The 10 nA conversions at ff and the slope over temperature move by tenths of
+an LSB with every change of the time step, so those figures carry a numerical uncertainty of that size.
