@@ -4,6 +4,7 @@
 .param vdd=1.8 vmid=1.2
 .include ../spice/logcore.spice
 .include ../spice/ptat.spice
+.include ../spice/ktrim.spice
 .include ../spice/refbuf.spice
 .include ../spice/cdac.spice
 .include ../spice/comparator.spice
@@ -41,9 +42,10 @@ iref 0 REF dc 1.4u
 cref REF 0 1p
 xlog IN REF 0 logcore
 
-* reference path and VR follower as in the top level
+* reference path and VR follower as in the top level, trim at the default word 64
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
-xrefbuf VDD 0 IB2 VPTAT VREF refbuf
+xktrim VDD 0 VPTAT VTRIM VDD 0 0 0 0 0 0 ktrim
+xrefbuf VDD 0 IB2 VTRIM VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 
 * amplifier output, held for one conversion
@@ -97,7 +99,7 @@ rstrobe STROBE_SOURCE STROBE 50
 xcomp VDD 0 IB4 TOPP TOPN STROBE COMPP COMPN comparator
 
 .control
-save v(TOPP) v(TOPN) v(VREF) v(VPTAT) v(VR) v(REF) v(IN)
+save v(TOPP) v(TOPN) v(VREF) v(VTRIM) v(VR) v(REF) v(IN)
 
 * find VR, VREF and VA at the low end of the input range
 op
@@ -139,7 +141,7 @@ foreach side 0 1
   let period = 3e-6
   let settle_error_v = 0
   let vref_error_v = 0
-  let vptat_error_v = 0
+  let vtrim_error_v = 0
   let trial = 0
   while trial < 10
     let early = 18.5e-6 + trial*period
@@ -148,19 +150,19 @@ foreach side 0 1
     meas tran top_late find difference_top at=$&late
     meas tran ref_early find v(VREF) at=$&early
     meas tran ref_late find v(VREF) at=$&late
-    meas tran ptat_early find v(VPTAT) at=$&early
-    meas tran ptat_late find v(VPTAT) at=$&late
+    meas tran trim_early find v(VTRIM) at=$&early
+    meas tran trim_late find v(VTRIM) at=$&late
     let error_top = abs(top_early - top_late)
     let error_ref = abs(ref_early - ref_late)
-    let error_ptat = abs(ptat_early - ptat_late)
+    let error_trim = abs(trim_early - trim_late)
     if error_top > settle_error_v
       let settle_error_v = error_top
     end
     if error_ref > vref_error_v
       let vref_error_v = error_ref
     end
-    if error_ptat > vptat_error_v
-      let vptat_error_v = error_ptat
+    if error_trim > vtrim_error_v
+      let vtrim_error_v = error_trim
     end
     let trial = trial + 1
   end
@@ -177,10 +179,10 @@ foreach side 0 1
     let settle_error_end_lsb = 1000*settle_error_v/lsb_mv
   end
   let vref_error_end_mv = 1000*vref_error_v
-  let vptat_error_end_mv = 1000*vptat_error_v
+  let vtrim_error_end_mv = 1000*vtrim_error_v
   echo "settle_error_lsb_$range_end = $&settle_error_end_lsb"
   echo "vref_error_mv_$range_end = $&vref_error_end_mv"
-  echo "vptat_error_mv_$range_end = $&vptat_error_end_mv"
+  echo "vtrim_error_mv_$range_end = $&vtrim_error_end_mv"
   echo "lsb_mv_$range_end = $&lsb_mv"
   echo "residue_lsb_$range_end = $&residue_lsb"
   if settle_error_end_lsb > $worst

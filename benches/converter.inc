@@ -1,6 +1,7 @@
 * burdenlog converter harness
 
 .param vdd=1.8 vmid=1.2
+.param trim_word=64
 .include ../spice/burdenlog.spice
 
 * supplies
@@ -38,5 +39,22 @@ adrive [sample_d sample_top_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d
 aprobe [done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] drive_bridge
 
+* K trim word, one source a bit
+vtrim_k6 trim_k6_source 0 {vdd*(floor(trim_word/64) - 2*floor(trim_word/128))}
+vtrim_k5 trim_k5_source 0 {vdd*(floor(trim_word/32) - 2*floor(trim_word/64))}
+vtrim_k4 trim_k4_source 0 {vdd*(floor(trim_word/16) - 2*floor(trim_word/32))}
+vtrim_k3 trim_k3_source 0 {vdd*(floor(trim_word/8) - 2*floor(trim_word/16))}
+vtrim_k2 trim_k2_source 0 {vdd*(floor(trim_word/4) - 2*floor(trim_word/8))}
+vtrim_k1 trim_k1_source 0 {vdd*(floor(trim_word/2) - 2*floor(trim_word/4))}
+vtrim_k0 trim_k0_source 0 {vdd*(trim_word - 2*floor(trim_word/2))}
+rtrim_k6 trim_k6_source trim_k6 1k
+rtrim_k5 trim_k5_source trim_k5 1k
+rtrim_k4 trim_k4_source trim_k4 1k
+rtrim_k3 trim_k3_source trim_k3 1k
+rtrim_k2 trim_k2_source trim_k2 1k
+rtrim_k1 trim_k1_source trim_k1 1k
+rtrim_k0 trim_k0_source trim_k0 1k
+
 * converter
-xdut vdda 0 iin iref vmid sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 comp burdenlog
+xdut vdda 0 iin iref vmid sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 comp
++ trim_k6 trim_k5 trim_k4 trim_k3 trim_k2 trim_k1 trim_k0 burdenlog

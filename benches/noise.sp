@@ -4,12 +4,13 @@
 .include ../spice/dda_pairs.spice
 .include ../spice/dda_gain.spice
 .include ../spice/ptat.spice
+.include ../spice/ktrim.spice
 .include ../spice/refbuf.spice
 
 * supply
 vdd VDD 0 {vdd}
 
-* log core, bias and references as in the top level, with the sense-FET's 2 pF
+* log core, bias and references as in the top level, with the sense-FET's 2 pF and the trim at word 64
 iin 0 IN dc 1u ac 1
 cin IN 0 2p
 iref 0 REF dc 1.4u
@@ -17,7 +18,8 @@ cref REF 0 1p
 xlog IN REF 0 logcore
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
 xcompbias IB4 IB4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrefbuf VDD 0 IB2 VPTAT VREF refbuf
+xktrim VDD 0 VPTAT VTRIM VDD 0 0 0 0 0 0 ktrim
+xrefbuf VDD 0 IB2 VTRIM VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs
 xgain VDD 0 IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain

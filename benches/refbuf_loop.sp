@@ -11,8 +11,8 @@ vdd VDD 0 {vdd}
 bbias_ref 0 IBIAS_REF i = 1u*(temper + 273.15)/300.15
 bbias_vr 0 IBIAS_VR i = 1u*(temper + 273.15)/300.15
 
-* VREF case, VPTAT from its source resistance and decoupling
-* VPTAT is 0.269 V at 27 C and follows absolute temperature.
+* VREF case, VTRIM from the trim string's source resistance and its decoupling
+* VTRIM is 0.269 V at 27 C and follows absolute temperature.
 bptat VIN_REF_PTAT 0 v = 0.269*(temper + 273.15)/300.15
 vin_ref VIN_REF_SOURCE VIN_REF_PTAT dc 0 ac 1
 rin_ref VIN_REF_SOURCE VIN_REF 270k

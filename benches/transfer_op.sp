@@ -5,18 +5,20 @@
 .include ../spice/dda_pairs.spice
 .include ../spice/dda_gain.spice
 .include ../spice/ptat.spice
+.include ../spice/ktrim.spice
 .include ../spice/refbuf.spice
 
 * supply
 vdd VDD 0 {vdd}
 
-* log core, bias and references as in the top level
+* log core, bias and references as in the top level, trim at the default word 64
 iin 0 IN dc 1u
 iref 0 REF dc 1.4u
 xlog IN REF 0 logcore
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
 xcompbias IB4 IB4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xrefbuf VDD 0 IB2 VPTAT VREF refbuf
+xktrim VDD 0 VPTAT VTRIM VDD 0 0 0 0 0 0 ktrim
+xrefbuf VDD 0 IB2 VTRIM VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs
 xgain VDD 0 IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
@@ -38,11 +40,11 @@ while point < length(currents)
   let dvbe_mv = 1000*(v(xptat.emit1) - v(xptat.emit8))
   let pair_uv = 1e6*(v(xptat.emit1) - v(xptat.rtop))
   let r1_mv = 1000*(v(xptat.rtop) - v(xptat.emit8))
-  let buffer_uv = 1e6*(v(VREF) - v(VPTAT))
+  let buffer_uv = 1e6*(v(VREF) - v(VTRIM))
   let nd_mv = 1000*(v(xptat.ndrain1) - v(xptat.ndrain2))
   let pd_mv = 1000*(v(xptat.pdrain1) - v(xptat.pdrain2))
   echo "nodes nd_mv=$&nd_mv pd_mv=$&pd_mv ngate=$&v(xptat.ngate) pcasc=$&v(xptat.pcasc) pgate=$&v(xptat.pgate) ncasc=$&v(xptat.ncasc) emit1=$&v(xptat.emit1) kick=$&v(xptat.kick)"
-  echo "ptat vptat=$&v(VPTAT) dvbe_mv=$&dvbe_mv pair_uv=$&pair_uv r1_mv=$&r1_mv buffer_uv=$&buffer_uv"
+  echo "ptat vptat=$&v(VPTAT) vtrim=$&v(VTRIM) dvbe_mv=$&dvbe_mv pair_uv=$&pair_uv r1_mv=$&r1_mv buffer_uv=$&buffer_uv"
   echo "point iin=$&current code=$&ideal_code core_mv=$&core_mv gain=$&gain vref=$&v(VREF) vr=$&v(VR) va=$&v(VA)"
   destroy all
   let point = point + 1

@@ -4,19 +4,22 @@
 .include dda_pairs.spice
 .include dda_gain.spice
 .include ptat.spice
+.include ktrim.spice
 .include refbuf.spice
 .include cdac.spice
 .include comparator.spice
 
 .subckt burdenlog VDDA VSSA IIN IREF VMID SAMPLE SAMPLE_TOP PRECHARGE STROBE
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 COMP
++ TRIM_K6 TRIM_K5 TRIM_K4 TRIM_K3 TRIM_K2 TRIM_K1 TRIM_K0
 
 * log core
 xlog IIN IREF VSSA logcore
 
 * bias and references
 xptat VDDA VSSA VPTAT IB1 IB2 IB3 IB4 ptat
-xrefbuf VDDA VSSA IB2 VPTAT VREF refbuf
+xktrim VDDA VSSA VPTAT VTRIM TRIM_K6 TRIM_K5 TRIM_K4 TRIM_K3 TRIM_K2 TRIM_K1 TRIM_K0 ktrim
+xrefbuf VDDA VSSA IB2 VTRIM VREF refbuf
 
 * VR follows REF so both DDA pairs stay balanced
 xvrbuf VDDA VSSA IB3 IREF VR refbuf

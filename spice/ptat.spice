@@ -80,25 +80,6 @@ xpc6 IB3 pcasc pdrain6 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 a
 xp7 pdrain7 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 xpc7 IB4 pcasc pdrain7 VDD sky130_fd_pr__pfet_01v8_lvt w=82 l=4 nf=16 ad=23.78 as=23.78 pd=164.58 ps=164.58
 
-* R2, nine units and a trim string
-* To trim K, short a segment by giving both its ends the segment's upper node, or restore it.
-* Each segment in the string adds its share of R2 to K: t1 5.1 %, t2 2.6 %, t3 1.35 %, t4 0.72 %.
-* The code slope moves by the opposite share, 2.3 codes a decade for each 1 % of K.
-* t2 and t4 are shorted here for 230 codes a decade at tt, 27 C.
-xr2n1 VPTAT r2n1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n2 r2n1 r2n2 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n3 r2n2 r2n3 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n4 r2n3 r2n4 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n5 r2n4 r2n5 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n6 r2n5 r2n6 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n7 r2n6 r2n7 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n8 r2n7 r2n8 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2n9 r2n8 trim1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
-xr2t1 trim1 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=58.5
-xr2t2 trim2 trim2 VSS sky130_fd_pr__res_high_po w=1.41 l=29.25
-xr2t3 trim2 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=14.625
-xr2t4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.3125
-
 * start-up, kick node charged from VDD by its capacitor
 * The kick pulls pgate and pcasc down until the running core turns on xsense, which discharges it to emit1.
 * Pull both gates, because pcasc lags pgate through its string and a pgate pulled alone overshoots.
@@ -107,14 +88,6 @@ xkick VDD kick sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xstart pgate kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstartcasc pcasc kick emit1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense kick ngate emit1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* decoupling, 20 pF from four plates
-* refbuf's pair couples its gate-source capacitance from its tail onto VPTAT, so VPTAT needs an AC ground that holds it while VREF recovers.
-* Without it each DAC kick leaves up to 0.16 mV on VPTAT 2 us later, decaying with R2.
-xcv1 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-xcv2 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-xcv3 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-xcv4 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 
 * wire loads
 cwire_pgate pgate VSS 10f
