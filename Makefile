@@ -32,8 +32,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -30 $*.log; exit 1; }
 	test -f $@
 
-# the DDA pairs' extraction with its parallel fingers merged, which cut the fit bench from over 5 minutes to 157 s
-extract: build/extracted/dda_pairs_merged.spice
+# the DDA pairs' extraction with its parallel fingers merged, which cut the fit bench from over 5 minutes to 157 s,
+# and the log core's extraction without its 32 dummies, whose terminals all sit on VSS
+extract: build/extracted/dda_pairs_merged.spice build/extracted/logcore_merged.spice
+
+build/extracted/logcore_merged.spice: build/layout/logcore.gds spice/logcore.spice tools/merge_fingers.py
+	signoff extract signoff/logcore.toml logcore
+	$(PYTHON) -m tools.merge_fingers build/extracted/logcore.spice $@
 
 build/extracted/dda_pairs_merged.spice: build/layout/dda_pairs.gds spice/dda_pairs.spice tools/merge_fingers.py
 	signoff extract signoff/dda_pairs.toml dda_pairs

@@ -74,28 +74,28 @@ while word < 128
 
   * keep VTRIM and the tap that the lowest bit selects
   let fine = word - 2*floor(word/2)
-  let selected = (fine eq 0)*v(xktrim.tap0) + (fine eq 1)*v(VPTAT)
+  let selected = (fine eq 1)*v(xktrim.tap0) + (fine eq 0)*v(VPTAT)
   let trim[word] = v(VTRIM)
   let taps[word] = selected
   if word = 64
     set reference = $&v(REFERENCE)
-    let switch = v(xktrim.coarse1)/i(vsense)
+    let switch = (v(xktrim.coarse6) - v(xktrim.coarse5))/i(vsense)
     set switch = $&switch
   end
   destroy all
   let word = word + 1
 end
 
-* steps and leakage against the default tap
+* steps and leakage against the default tap, K falling as the word rises
 let default = trim[64]
-let trim_step_max_pct = 100*(trim[1] - trim[0])/default
+let trim_step_max_pct = 100*(trim[0] - trim[1])/default
 let trim_step_min_pct = trim_step_max_pct
 let trim_leakage_pct = 0
 let step_max_word = 0
 let step_min_word = 0
 let word = 1
 while word < 127
-  let step = 100*(trim[word + 1] - trim[word])/default
+  let step = 100*(trim[word] - trim[word + 1])/default
   if step > trim_step_max_pct
     let trim_step_max_pct = step
     let step_max_word = word
@@ -116,8 +116,8 @@ while word < 128
 end
 
 * range each way from the default word
-let trim_low_pct = 100*(default - trim[0])/default
-let trim_high_pct = 100*(trim[127] - default)/default
+let trim_low_pct = 100*(default - trim[127])/default
+let trim_high_pct = 100*(trim[0] - default)/default
 let trim_range_pct = trim_low_pct
 if trim_high_pct < trim_range_pct
   let trim_range_pct = trim_high_pct

@@ -87,6 +87,10 @@ the second table lists the nets between the two parts, which you must route as t
      - input
      - active low
      - resets the SAR logic
+   * - TRIM_K[6:0]
+     - static input, VSSA or VDDA levels
+     - 0 to 127, 64 untrimmed
+     - K trim word, K falls by 0.08 % for each step of the word (see Production trim)
    * - CODE[9:0]
      - output
      - 0 to 1023

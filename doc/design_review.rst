@@ -178,3 +178,49 @@ recorded run.
      - The delta-VBE ratio is 1 : 24 instead of 1 : 8, which makes the same offset 1.5 times smaller against
        delta-VBE (``doc/notes/ptat_ratio_24.rst``).
      - accuracy_10n, accuracy at ss and ff
+
+Fourth review
+-------------
+
+The landed design with its drawn core, model, logic flow and datasheet was read as netlists, layouts and results,
+and the plan beyond the specification was read with short runs on the kit's models. This table keeps the cases
+about trim, the reference and CI's time. The front-end cases of the same review stand in ``signoff/pending``
+until the front end is reworked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K = VREF / VT varies by 1.03 % sigma before trim, most of it from the PTAT core's pfet mirror at a gm/I of
+       about 17.5 /V, which the earlier attempts on the nfet pair and the VPTAT leg never touched. R2 could only
+       be trimmed in the netlist, while the datasheet told users to trim each part, and a part 4 % high clips
+       10 nA.
+     - 20 % at the range ends before trim, and no trim on silicon
+     - ``make kbudget`` gives each matched group's share of K's sigma (``doc/kbudget.rst``), and the largest
+       shares are cut in the PTAT core (``doc/notes/k_spread_mirror.rst``). A 7-bit TRIM_K word on the macro
+       selects R2 in steps of 0.08 % of K (ktrim), and a tester finds it with a per-part offset constant for
+       software.
+     - trim_step, trim_monotonic, trim_range (ktrim_steps at every corner), trimmed_10n, trimmed_1u,
+       trimmed_200u, trim_agreement and trim_word_in_range (mismatch, 30 samples), mismatch_10n, mismatch_200u
+   * - Every share of K but the resistor ratio is a weak-inversion threshold term that falls as 1/T, so a trim at
+       27 C leaves 5 to 13 % of each at 0 and 70 C.
+     - a trimmed part drifts off at the temperature ends
+     - The 1/T shares are cut by design, and each trimmed sample is judged at 0, 27 and 70 C with its 27 C words.
+     - trimmed_10n, trimmed_1u, trimmed_200u (worst of the three temperatures), slope_drift
+   * - refbuf's pair wells on VDDA coupled a 10 mV supply step into VPTAT and VREF through the gate-to-body
+       capacitance, +543 uV on VREF 5 us after the step at tt.
+     - degrades the supply rejection
+     - The wells sit on a node filtered from VDDA by 10 MOhm and 22 pF, with a switch that holds it on VDDA during
+       start-up, so the DAC kicks still see a fixed well (``doc/notes/refbuf_well_supply.rst``).
+     - vref_supply_step (stretch, what is left comes from the PTAT core's own supply path), refbuf_stability,
+       cdac_settling, ptat_startup
+   * - ``.ci/run`` used 264 CPU-minutes, which a two-core machine cannot finish inside CI's 120 minutes.
+     - nothing lands on a two-core machine
+     - KLU for the converter transients, a comparator offset ramp half as long, the 10 nA tracking read from the
+       accuracy transient, and the trim search on operating points beside the mismatch conversions
+       (``doc/notes/ci_time.rst``).
+     - the CPU-minutes of the CI run named in the README

@@ -131,13 +131,13 @@ module burdenlog_model (
                 $fatal(1, "model: capacitor %0d missing or not positive in %s", bit_index, path);
 
         if (!(iref > 0.0 && core_is > 0.0 && core_nf > 0.0 && core_ne > 0.0 && core_ikf > 0.0
-              && dda_gain > 0.0 && vr > 0.0 && k_ratio > 0.0 && trim_step > 0.0))
+              && dda_gain > 0.0 && vr > 0.0 && k_ratio > 0.0 && trim_step != 0.0))
             $fatal(1, "model: a scale parameter in %s is missing or not positive", path);
 
         vt = BOLTZMANN * (temp_c + KELVIN) / CHARGE;
     end
 
-    // reference of the trim word, K rising by trim_step of its default value a step
+    // reference of the trim word, K moving by trim_step of its default value a step (negative, K falls)
     function automatic real reference;
         return k_ratio * vt * (1.0 + trim_step * (int'(trim_k) - DEFAULT_WORD));
     endfunction

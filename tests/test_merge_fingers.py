@@ -48,3 +48,17 @@ def test_garbled_transistor_fails():
         merge("X9 D G sky130_fd_pr__nfet_01v8 w=1 l=1")
     with pytest.raises(ValueError, match="no w or l"):
         merge("X9 D G S B sky130_fd_pr__nfet_01v8 ad=1 as=1")
+
+
+def test_shorted_dummy_pnp_goes_and_live_pnps_stay():
+    print("a pnp with all three terminals on VSS is dropped, the arrays' pnps stay as they are")
+    netlist = """.subckt logcore IN REF VSS
+X0 VSS VSS IN sky130_fd_pr__pnp_05v5_W3p40L3p40
+X1 VSS VSS REF sky130_fd_pr__pnp_05v5_W3p40L3p40
+X2 VSS VSS IN sky130_fd_pr__pnp_05v5_W3p40L3p40
+X3 VSS VSS VSS sky130_fd_pr__pnp_05v5_W3p40L3p40
+C0 IN VSS 0.2p
+.ends logcore"""
+    merged = merge(netlist)
+    assert [words[0] for words in devices(merged)] == ["X0", "X1", "X2"]
+    assert "C0 IN VSS 0.2p" in merged

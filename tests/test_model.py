@@ -131,3 +131,19 @@ def test_agreement_in_both_orders():
     assert model.agreement(477.53, 477.34) == pytest.approx(0.19)
     assert model.agreement(477.34, 477.53) == pytest.approx(0.19)
     assert model.agreement(480.0, 477.0) == pytest.approx(3.0)
+
+
+def test_trim_step_known_answer_and_sign():
+    print("VREF 5.04 % above and 5.12 % below the default word gives -0.08 % a step")
+    points = [{"word": 0.0, "vref": 0.268 * 1.0504}, {"word": 64.0, "vref": 0.268}, {"word": 127.0, "vref": 0.268 * 0.9488}]
+    assert model.trim_step(points) == pytest.approx(-(0.0504 + 0.0512) / 127, rel=1e-9)
+    rising = [dict(point, vref=2 * 0.268 - point["vref"]) for point in points]
+    assert model.trim_step(rising) == pytest.approx((0.0504 + 0.0512) / 127, rel=1e-9)
+
+
+def test_trim_step_needs_three_words():
+    print("refusing a trim step without the default word, or one that does not move")
+    with pytest.raises(ValueError):
+        model.trim_step([{"word": 0.0, "vref": 0.28}, {"word": 127.0, "vref": 0.26}])
+    with pytest.raises(ValueError):
+        model.trim_step([{"word": 0.0, "vref": 0.268}, {"word": 64.0, "vref": 0.268}, {"word": 127.0, "vref": 0.268}])

@@ -10,13 +10,13 @@ FIT = fitting.Fit(512.0, 230.0)
 
 
 def test_word_for_slope_known_answer():
-    print("a slope 1 % above the target needs K 1 % higher, 12.5 steps up")
-    assert trim.word_for_slope(64, 232.3, 230.0) == pytest.approx(76.5, abs=1e-9)
+    print("a slope 1 % above the target needs K 1 % higher, 12.5 steps down the word")
+    assert trim.word_for_slope(64, 232.3, 230.0) == pytest.approx(51.5, abs=1e-9)
 
 
 def test_word_for_slope_sign():
-    print("a slope below the target moves the word down")
-    assert trim.word_for_slope(64, 227.7, 230.0) == pytest.approx(51.5, abs=1e-9)
+    print("a slope below the target needs K lower, so the word moves up")
+    assert trim.word_for_slope(64, 227.7, 230.0) == pytest.approx(76.5, abs=1e-9)
 
 
 def test_word_for_slope_from_another_word():
@@ -33,8 +33,8 @@ def test_word_for_slope_refuses_a_dead_slope():
 
 def test_tester_word_clamps_both_ends():
     print("a part 6 % off needs a word outside the range at either end")
-    assert trim.tester_word(64, 230.0 * 1.06, 230.0) == (127, True)
-    assert trim.tester_word(64, 230.0 / 1.06, 230.0) == (0, True)
+    assert trim.tester_word(64, 230.0 * 1.06, 230.0) == (0, True)
+    assert trim.tester_word(64, 230.0 / 1.06, 230.0) == (127, True)
     assert trim.tester_word(64, 230.0, 230.0) == (64, False)
 
 
@@ -97,3 +97,22 @@ def test_read_points_refuses_garbled_and_missing_lines():
         trim.read_points("fingerprint code=480\npoint temp=27 word=64\n")
     with pytest.raises(ValueError):
         trim.close_keys({(27.0, 64, 3e-6): 500.0})
+
+
+def test_point_blocks_set_every_bit():
+    print("word 77 at 1.8 V sets bits 6, 3, 2 and 0 after the reset and the temperature")
+    text = trim.point_blocks([(0.0, 77, [1e-6, 2e-4])], 1.8)
+    lines = text.split("\n")
+    assert lines[0] == "reset" and lines[1] == "option temp = 0"
+    levels = {int(line.split()[1][-1]): float(line.split()[-1]) for line in lines if line.startswith("alter vtrim_k")}
+    assert levels == {6: 1.8, 5: 0.0, 4: 0.0, 3: 1.8, 2: 1.8, 1: 0.0, 0: 1.8}
+    assert lines.count("op") == 2
+    assert 'echo "point temp=0 word=77 iin=0.0002 code=$&code"' in text
+
+
+def test_trimmed_blocks_take_the_tester_points_at_27_c_only():
+    print("the tester's 100 nA and 100 uA at 27 C, the judged currents at 27, 0 and 70 C")
+    blocks = trim.trimmed_blocks(70)
+    assert [(temp, word) for temp, word, _ in blocks] == [(27.0, 70), (0.0, 70), (70.0, 70)]
+    assert blocks[0][2] == [fitting.LOW, fitting.HIGH] + list(trim.JUDGED)
+    assert blocks[1][2] == blocks[2][2] == list(trim.JUDGED)

@@ -3,7 +3,8 @@
 Magic extracts every finger of a multi-finger transistor as its own device. Fingers that share gate, bulk,
 model and length, and join the same two diffusion nets, are one transistor, so their widths, areas and
 perimeters are summed and their count becomes nf. Dummies whose every terminal is one net carry no current
-and load nothing, so they are dropped. Capacitors and every other line pass through unchanged.
+and load nothing, so they are dropped, transistors and the log core's dummy pnps alike. Capacitors and every
+other line pass through unchanged.
 """
 
 import re
@@ -42,10 +43,21 @@ def parse_device(line):
             "values": values}
 
 
+def shorted(line):
+    """A kit device whose terminals are all one net, such as a dummy pnp with base, collector and emitter on VSS."""
+    words = line.split()
+    if not words or not words[0].startswith("X"):
+        return False
+    model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+    return model is not None and model > 2 and len(set(words[1:model])) == 1
+
+
 def merge(text):
     """The netlist with parallel fingers merged and shorted dummies dropped."""
     groups, lines = {}, []
     for line in text.split("\n"):
+        if shorted(line):
+            continue
         device = parse_device(line)
         if device is None:
             if line.startswith("X") and "fet" in line:
@@ -89,9 +101,9 @@ def main(argv):
     print(f"merging parallel fingers of {source}")
     text = source.read_text()
     merged = merge(text)
-    count = lambda netlist: sum(1 for line in netlist.split("\n") if parse_device(line))
+    count = lambda netlist: sum(1 for line in netlist.split("\n") if line.startswith("X"))
     Path(target).write_text(merged)
-    print(f"wrote {target}: {count(merged)} transistors from {count(text)}")
+    print(f"wrote {target}: {count(merged)} devices from {count(text)}")
 
 
 if __name__ == "__main__":

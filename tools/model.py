@@ -19,7 +19,7 @@ KELVIN = 273.15
 BITS = 10
 IREF = 1.4e-6
 CURRENT = 1e-6
-RECORD = re.compile(r"^(core|amplifier|dac|decision)\s+(.*)$")
+RECORD = re.compile(r"^(core|amplifier|trim|dac|decision)\s+(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
 POINT = re.compile(r"^point iin=(\S+) conversion=(\d+) code=(\d+) fractional=(\S+) va=(\S+)$")
 
@@ -133,6 +133,17 @@ def amplifier_parameters(points, temp_c):
             "k_ratio": at_reference["vref"] / thermal_voltage(temp_c)}, worst_mv
 
 
+def trim_step(points):
+    """K's change a step of TRIM_K, as a share of its value at the default word, from VREF at words 0, 64, 127."""
+    vref = {int(point["word"]): point["vref"] for point in points}
+    if sorted(vref) != [0, 64, 127] or not all(value > 0 for value in vref.values()):
+        raise ValueError(f"the trim step needs VREF at words 0, 64 and 127, not {sorted(vref)}")
+    step = (vref[127] - vref[0]) / (127 * vref[64])
+    if step == 0:
+        raise ValueError("VREF does not move with the trim word")
+    return step
+
+
 def dac_parameters(record):
     """Unit capacitance and top-plate parasitics from the all-bits step.
 
@@ -236,9 +247,9 @@ def block_parameters(folder, header, netlist, temp_c):
     core = records(run_ngspice(compose(DECKS / "core.sp", folder, "core", includes)), "core")
     law, core_error_mv = fit_core_law([point["iin"] for point in core], [point["vin"] for point in core],
                                      temp_c)
-    amplifier_points = records(run_ngspice(compose(DECKS / "amplifier.sp", folder, "amplifier", includes)),
-                               "amplifier")
-    amplifier, amplifier_error_mv = amplifier_parameters(amplifier_points, temp_c)
+    amplifier_log = run_ngspice(compose(DECKS / "amplifier.sp", folder, "amplifier", includes))
+    amplifier, amplifier_error_mv = amplifier_parameters(records(amplifier_log, "amplifier"), temp_c)
+    amplifier["trim_step"] = trim_step(records(amplifier_log, "trim"))
     dac, unit = dac_parameters(records(run_ngspice(compose(DECKS / "dac.sp", folder, "dac", includes)), "dac")[0])
 
     # judge the comparator at the top plates' common mode near 1 uA
@@ -314,6 +325,7 @@ def bench():
     transistors = transistor_conversion(folder, header, netlist)
 
     print(f"k_ratio = {parameters['k_ratio']:.5f}")
+    print(f"trim_step_pct = {100 * parameters['trim_step']:.5f}")
     print(f"dda_gain = {parameters['dda_gain']:.5f}")
     print(f"comparator_offset_mv = {1e3 * parameters['comparator_offset']:.4f}")
     print(f"model_code = {model_code}")

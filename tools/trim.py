@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "mismatch"
 BITS = 7
 DEFAULT_WORD = 64
-# K rises by this share of its default value for each step of the word (ktrim's fine tap)
-STEP = 0.0008
+# K moves by this share of its default value for each step of the word, and falls as the word rises (ktrim)
+STEP = -0.0008
 CONVERTED = (("conversion_10n", 10e-9), ("conversion_200u", 200e-6), ("conversion_1u", 1e-6))
 JUDGED = (10e-9, 1e-6, 200e-6)
 TEMPERATURES = (27.0, 0.0, 70.0)
@@ -97,18 +97,39 @@ def close_keys(codes):
     return snapped
 
 
-def run_points(folder, includes, name, temperatures, words, currents, supply):
-    substitutions = [("compose temperatures values 27", "compose temperatures values " + " ".join(f"{t:g}" for t in temperatures)),
-                     ("compose words values 64", "compose words values " + " ".join(str(w) for w in words)),
-                     ("compose currents values 1e-06", "compose currents values " + " ".join(f"{c:g}" for c in currents)),
-                     ("let supply = 1.8", f"let supply = {supply:g}")]
-    deck = model.compose(DECKS / "points.sp", folder, name, includes, substitutions)
+def point_blocks(blocks, supply):
+    """Control lines for the operating points of each (temperature, word, currents) block.
+
+    Each block starts with a reset and then sets the temperature, which the reset would drop, and the word's bits.
+    """
+    lines = []
+    for temp, word, currents in blocks:
+        lines += ["reset", f"option temp = {temp:g}"]
+        for bit in range(BITS):
+            level = supply if word >> bit & 1 else 0.0
+            lines.append(f"alter vtrim_k{bit} dc = {level:g}")
+        for current in currents:
+            lines += [f"alter iin dc = {current:g}", "op",
+                      "let code = 511 + 512*(v(xdut.va) - v(xdut.vr))/v(xdut.vref)",
+                      f'echo "point temp={temp:g} word={word} iin={current:g} code=$&code"', "destroy all"]
+    return "\n".join(lines) + "\n"
+
+
+def run_points(folder, includes, name, blocks, supply):
+    marker = "* operating points, one block a temperature and word\n"
+    deck = model.compose(DECKS / "points.sp", folder, name, includes, [(marker, marker + point_blocks(blocks, supply))])
     codes, fingerprint = read_points(model.run_ngspice(deck))
     codes = close_keys(codes)
-    missing = [(t, w, c) for t in temperatures for w in words for c in currents if (t, w, c) not in codes]
+    missing = [(temp, word, current) for temp, word, currents in blocks for current in currents
+               if (temp, word, current) not in codes]
     if missing:
         raise ValueError(f"{name} printed no code at {missing[0]}")
     return codes, fingerprint
+
+
+def trimmed_blocks(word):
+    """The tester's two currents and the judged ones at 27 C, and the judged ones at the other temperatures."""
+    return [(temp, word, ([fitting.LOW, fitting.HIGH] if temp == 27.0 else []) + list(JUDGED)) for temp in TEMPERATURES]
 
 
 def conversion_error(folder, log_text, current, fit):
@@ -153,25 +174,27 @@ def bench():
 
     # operating points at the default word
     print("finding the trim word from operating points", flush=True)
-    first, fingerprint = run_points(folder, includes, "points_default", [27.0], [DEFAULT_WORD],
-                                    [fitting.LOW, fitting.HIGH] + list(JUDGED), supply)
+    first, fingerprint = run_points(folder, includes, "points_default",
+                                    [(27.0, DEFAULT_WORD, [fitting.LOW, fitting.HIGH] + list(JUDGED))], supply)
     shift, worst = agreement({current: result.fractional for current, (result, _) in results.items()},
                              {current: first[27.0, DEFAULT_WORD, current] for current in JUDGED})
     print(f"conversion_shift_lsb = {shift:.4f}")
     print(f"trim_agreement_lsb = {worst:.4f}")
 
-    # tester's search, once and once more
+    # tester's search with the trimmed points at every temperature, repeated once if the word moves
+    # A tester that still wants another word after the repeat keeps the word it measured.
     untrimmed_slope = slope_of(first, DEFAULT_WORD)
     word, clipped = tester_word(DEFAULT_WORD, untrimmed_slope, fit.slope)
-    second, again = run_points(folder, includes, "points_first", [27.0], [word], [fitting.LOW, fitting.HIGH], supply)
-    word, clipped = tester_word(word, slope_of(second, word), fit.slope)
-
-    # trimmed codes at every temperature with the same words
-    print(f"judging trim word {word} at 27, 0 and 70 C", flush=True)
-    final, last = run_points(folder, includes, "points_trimmed", list(TEMPERATURES), [word],
-                             [fitting.LOW, fitting.HIGH] + list(JUDGED), supply)
-    if max(abs(again - fingerprint), abs(last - fingerprint)) > FINGERPRINT_LSB:
-        raise ValueError("the operating-point runs disagree at the default word, so they hold different samples")
+    for attempt in range(2):
+        print(f"judging trim word {word} at 27, 0 and 70 C", flush=True)
+        final, again = run_points(folder, includes, f"points_trimmed_{attempt}", trimmed_blocks(word), supply)
+        if abs(again - fingerprint) > FINGERPRINT_LSB:
+            raise ValueError("the operating-point runs disagree at the default word, so they hold different samples")
+        refined, clipped = tester_word(word, slope_of(final, word), fit.slope)
+        print(f"trim_search_{attempt}_word = {word}")
+        if refined == word or attempt == 1:
+            break
+        word = refined
     offset = part_offset(final, word, fit, shift)
     worst_by_current = {}
     for temp in TEMPERATURES:

@@ -9,7 +9,14 @@ iref 0 REF dc 1.4u
 xlog IN REF 0 logcore
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
 xcompbias IB4 IB4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xktrim VDD 0 VPTAT VTRIM VDD 0 0 0 0 0 0 ktrim
+xktrim VDD 0 VPTAT VTRIM TRIM_K6 TRIM_K5 TRIM_K4 TRIM_K3 TRIM_K2 TRIM_K1 TRIM_K0 ktrim
+vtrim_k6 TRIM_K6 0 {vdd}
+vtrim_k5 TRIM_K5 0 0
+vtrim_k4 TRIM_K4 0 0
+vtrim_k3 TRIM_K3 0 0
+vtrim_k2 TRIM_K2 0 0
+vtrim_k1 TRIM_K1 0 0
+vtrim_k0 TRIM_K0 0 0
 xrefbuf VDD 0 IB2 VTRIM VREF refbuf
 xvrbuf VDD 0 IB3 REF VR refbuf
 xpairs VDD TAIL1 TAIL2 IN REF FB VR D1P D1N D2P D2N dda_pairs
@@ -26,5 +33,24 @@ while point < length(currents)
   destroy all
   let point = point + 1
 end
+
+* VREF at the ends of the trim word, every bit clear and every bit set
+op
+echo "trim word=64 vref=$&v(VREF)"
+set high = $&v(VDD)
+destroy all
+alter vtrim_k6 dc = 0
+op
+echo "trim word=0 vref=$&v(VREF)"
+destroy all
+alter vtrim_k6 dc = $high
+alter vtrim_k5 dc = $high
+alter vtrim_k4 dc = $high
+alter vtrim_k3 dc = $high
+alter vtrim_k2 dc = $high
+alter vtrim_k1 dc = $high
+alter vtrim_k0 dc = $high
+op
+echo "trim word=127 vref=$&v(VREF)"
 .endc
 .end

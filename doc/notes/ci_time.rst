@@ -32,7 +32,13 @@ core and pairs, and judged by whether any figure moved by more than 0.05 LSB or 
      - 16 % fewer iterations, 1 uA within 0.01 LSB, but 10 nA at ff moved by 0.43 LSB and slope_drift at ss to
        0.089 %
      - no
-   * - Gear integration
+   * - relative tolerance of 1e-3 and largest step of 100 ns on the mismatch bench's 1 uA and 200 uA conversions
+       alone (tt, 27 C)
+     - the judged fractional code of each sample moved by at most 0.025 LSB (30 samples at 1 uA, 10 at 200 uA,
+       against the same samples with the harness's settings), at 27 s of CPU a 200 uA sample against about 48 s;
+       at 10 nA the same settings moved 3 of 12 samples by 0.08 to 0.11 LSB
+     - yes, at 1 uA and 200 uA
+   * - Gear integration with the same largest step
      - 25 % more iterations
      - no
    * - device bypass
@@ -47,6 +53,9 @@ core and pairs, and judged by whether any figure moved by more than 0.05 LSB or 
      - yes
    * - the three mismatch conversions and the trim search in one command bench
      - the same three decks per sample, and the trim reads operating points only, so it adds no transient
+     - yes
+   * - the log core's extraction simulated without its 32 dummies, whose three terminals all sit on VSS
+     - 28 pnps in place of 60; a dummy carries no current and loads no node
      - yes
 
 The relative tolerance stays at 1e-4. The 10 nA conversions at ff and the slope over temperature move by tenths of

@@ -87,7 +87,7 @@ module sar_bench_tb;
         temp_c = -1e9;
         vr = -1.0;
         k_ratio = -1.0;
-        trim_step = -1.0;
+        trim_step = 0.0;
         parasitic_p = -1.0;
         parasitic_n = -1.0;
         comparator_offset = -1e9;
@@ -111,7 +111,7 @@ module sar_bench_tb;
         end
         $fclose(file);
 
-        if (temp_c < -KELVIN || vr <= 0.0 || k_ratio <= 0.0 || trim_step <= 0.0 || parasitic_p < 0.0
+        if (temp_c < -KELVIN || vr <= 0.0 || k_ratio <= 0.0 || trim_step == 0.0 || parasitic_p < 0.0
             || parasitic_n < 0.0
             || comparator_offset < -1e8)
             $fatal(1, "sar_bench_tb: %s lacks a parameter of the code rule", path);
@@ -439,7 +439,7 @@ module sar_bench_tb;
                     fail($sformatf("trim: corrected code %.4f for fractional %.4f and part offset %.4f",
                                    corrected, fractional, part_offset));
                 if (trim_points[point] == RANGE_POINTS - 1
-                    && (trim_words[test] > 7'd64) != (code < range_code[RANGE_POINTS - 1]))
+                    && (trim_step * (int'(trim_words[test]) - 64) > 0.0) != (code < range_code[RANGE_POINTS - 1]))
                     fail($sformatf("trim: word %0d gives code %0d at 200 uA against %0d at word 64",
                                    trim_words[test], code, range_code[RANGE_POINTS - 1]));
             end
