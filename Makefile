@@ -7,7 +7,7 @@ SAR := build/sar/burdenlog_sar_cosim.so
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve noise dnl flow clean
+.PHONY: all sar layout extract setup test unit signoff convert fit crossings transfer supply_curve noise dnl kbudget flow clean
 
 all: sar layout extract
 
@@ -106,6 +106,14 @@ dnl: JOBS ?= 4
 dnl: all
 	signoff sim signoff/records/records.toml dac_weights --corner tt --samples 30 -j $(JOBS) --out build/signoff/dnl
 	$(PYTHON) -m tools.dnl build/signoff/dnl --samples 30 --nominal tests/cases/model_params_nominal.txt -j $(JOBS)
+
+# each matched group's share of K's sigma at 0, 27 and 70 C beside the 30-sample spread of VREF, outside CI
+KBUDGET_OUT ?= build/signoff/kbudget
+
+kbudget: all
+	signoff sim signoff/records/records.toml kbudget --corner tt --at temp=0,27,70 -j 2 --out $(KBUDGET_OUT)/budget
+	signoff sim signoff/records/records.toml transfer_op --corner tt --samples 30 -j 2 --out $(KBUDGET_OUT)/spread
+	$(PYTHON) -m tools.kbudget record $(KBUDGET_OUT)/budget $(KBUDGET_OUT)/spread
 
 clean:
 	rm -rf build
