@@ -95,6 +95,35 @@ def test_perturbed_netlist_sources():
     assert "xcv1 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43" in lines
 
 
+def test_degeneration_units_grouped_by_leg():
+    print("placing the core legs' degeneration units in their own group and the bias legs' units with their legs")
+    assert kbudget.group_of("ptat", "xrd2c") == "mirror_degeneration"
+    assert kbudget.group_of("ptat", "xrd6a") == "bias_legs"
+    assert kbudget.group_of("ptat", "xpc6") == "bias_legs"
+    assert kbudget.group_of("ptat", "xstartn") == "startup"
+
+
+def test_node_voltages_for_nodesets():
+    print("reading the nominal node voltages, skipping branch currents, and writing them as nodesets")
+    text = "vref = 2.680000e-01\nxptat.pgate = 1.222000e+00\nv.xptat.vkb_xp2#branch = 1.0e-06\nnoise\n"
+    voltages = kbudget.node_voltages(text)
+    assert voltages == {"vref": pytest.approx(0.268), "xptat.pgate": pytest.approx(1.222)}
+    assert kbudget.nodesets(voltages) == [".nodeset v(vref)=2.6800000e-01", ".nodeset v(xptat.pgate)=1.2220000e+00"]
+    with pytest.raises(ValueError):
+        kbudget.node_voltages("xptat.pgate = 1.222000e+00\n")
+    with pytest.raises(ValueError):
+        kbudget.node_voltages("vref = 2.68.0e-01\n")
+
+
+def test_core_that_did_not_start_fails():
+    print("accepting VREF of K = 10.4 at 27 C and refusing a core left off or far above it")
+    kbudget.check_started(0.268, 27)
+    kbudget.check_started(0.3069, 70)
+    for vref in (0.0, 0.01, 1.2):
+        with pytest.raises(ValueError):
+            kbudget.check_started(vref, 27)
+
+
 def test_unknown_or_ungrouped_device_fails():
     print("refusing a device of an unknown kind, one outside every group, a missing cell and a stray subcircuit")
     with pytest.raises(ValueError):

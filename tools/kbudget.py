@@ -15,6 +15,8 @@ HARNESS = ROOT / "benches" / "kbudget" / "harness.sp"
 CELLS = ("ptat", "refbuf")
 OUTPUT = "vref"
 KELVIN = 273.15
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 TEMPERATURES = (0, 27, 70)
 SAMPLES = 30
 CAPACITORS = {"sky130_fd_pr__cap_mim_m3_1"}
@@ -32,8 +34,9 @@ GROUPS = [
     ("mirror_diode", "core mirror diode device", "ptat", r"xp2[a-z]?"),
     ("other_branch", "other core branch", "ptat", r"xp1[a-z]?"),
     ("vptat_leg", "VPTAT output leg", "ptat", r"xp3[a-z]?"),
+    ("mirror_degeneration", "mirror degeneration", "ptat", r"xrd[1-3][a-z]"),
     ("mirror_cascodes", "mirror cascodes", "ptat", r"xpc[123][a-z]?"),
-    ("bias_legs", "bias output legs", "ptat", r"xpc?[4-7][a-z]?"),
+    ("bias_legs", "bias output legs", "ptat", r"xpc?[4-7][a-z]?|xrd[4-7][a-z]"),
     ("nfet_pair", "nfet pair", "ptat", r"xn[12][a-z]?"),
     ("nfet_cascodes", "nfet cascodes", "ptat", r"xnc[12][a-z]?"),
     ("pnps", "pnps", "ptat", r"xq\d+"),
@@ -50,6 +53,8 @@ GROUP_NAMES = {key: name for key, name, _, _ in GROUPS}
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RECORD = re.compile(r"^(nominal|change)\s+(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
+NODE = re.compile(r"^([\w.]+) = (\S+)$")
+K_RANGE = (5, 20)
 
 
 @dataclass
@@ -283,9 +288,9 @@ def source_path(device, instance):
 
 def nominal_control(budget, instances):
     """Print the nominal output and what each sigma needs."""
-    lines = [".control", "op", f"echo \"nominal name=output value=$&v({OUTPUT})\""]
+    lines = [".control", "op", "print all", f"echo \"nominal name=output value=$&v({OUTPUT})\""]
     for device in budget:
-        path = f"{instances[device.cell]}"
+        path = instances[device.cell]
         if device.model == RESISTOR:
             head = f"v({path}.kb_{device.name}) - v({path}.{device.name}.rb)"
             body = f"v({path}.{device.name}.rb) - v({path}.kbo_{device.name})"
@@ -327,6 +332,23 @@ def records(text, kind):
     return found
 
 
+def node_voltages(text):
+    """Every node voltage that the nominal run printed, for the nodesets of the perturbed runs."""
+    found = {}
+    for line in text.splitlines():
+        match = NODE.match(line.strip())
+        if match and "#" not in match[1]:
+            found[match[1]] = number(match[2], f"voltage of {match[1]}")
+    if OUTPUT not in found:
+        raise ValueError("the nominal run printed no node voltages")
+    return found
+
+
+def nodesets(voltages):
+    """Nodesets at the nominal operating point, since the core also has a state with no current."""
+    return [f".nodeset v({node})={value:.7e}" for node, value in voltages.items()]
+
+
 def sigmas_of(budget, nominal, kit):
     """Sigma of each perturbation source: volts on a gate or in a resistor, amperes beside a pnp emitter."""
     found = {}
@@ -366,6 +388,13 @@ def shares(budget, changes, output):
     return found
 
 
+def check_started(output, temp_c):
+    """Refuse an operating point whose VREF / VT is far from K, a core that did not start."""
+    ratio = output / (BOLTZMANN * (temp_c + KELVIN) / CHARGE)
+    if not K_RANGE[0] < ratio < K_RANGE[1]:
+        raise ValueError(f"VREF / VT is {ratio:.3g} at the nominal operating point, so the core did not start")
+
+
 def root_square(values):
     return math.sqrt(sum(value * value for value in values))
 
@@ -391,10 +420,11 @@ def run_ngspice(deck):
     return log
 
 
-def deck(folder, name, header, control):
+def deck(folder, name, header, control, starts=()):
     harness = HARNESS.read_text()
     text = (f"* K budget, {name}\n.include {header}\n.include kbudget_cells.spice\n"
-            ".option reltol=1e-8 vntol=1e-10 abstol=1e-16\n" + harness + "\n" + "\n".join(control) + "\n")
+            ".option reltol=1e-8 vntol=1e-10 abstol=1e-16\n" + harness + "\n" + "".join(f"{line}\n" for line in starts)
+            + "\n".join(control) + "\n")
     path = Path(folder) / f"kbudget_{name}.sp"
     path.write_text(text)
     return path
@@ -411,10 +441,12 @@ def bench():
     instances = harness_instances(HARNESS.read_text())
     print(f"budget of {len(budget)} devices at {temp_c:g} C", flush=True)
 
-    nominal = records(run_ngspice(deck(folder, "nominal", header, nominal_control(budget, instances))), "nominal")
+    log = run_ngspice(deck(folder, "nominal", header, nominal_control(budget, instances)))
+    nominal, voltages = records(log, "nominal"), node_voltages(log)
     output = nominal["output"]["value"]
+    check_started(output, temp_c)
     sigmas = sigmas_of(budget, nominal, kit)
-    log = run_ngspice(deck(folder, "changes", header, change_control(budget, instances, sigmas)))
+    log = run_ngspice(deck(folder, "changes", header, change_control(budget, instances, sigmas), nodesets(voltages)))
     changes = records(log, "change")
     if abs(records(log, "nominal")["output"]["value"] / output - 1) > 1e-6:
         raise ValueError("the output did not return to its nominal value after the perturbations")
