@@ -57,9 +57,12 @@ convert: all
 	signoff sim $(CONFIG) accuracy --corner tt
 
 # regenerate the committed fit from the typical conversions
+# The run misses fit_current whenever the committed fit is stale, which is when it must be rewritten, so the write
+# step judges the run instead. It refuses a run folder without both points, and the folder starts empty.
 fit: all
-	signoff sim $(CONFIG) fit_check --corner tt
-	$(PYTHON) -m tools.fit write build/signoff/burdenlog.sim.fit_check/spec/fit_check/tt
+	rm -rf build/signoff/fit
+	-signoff sim $(CONFIG) fit_check --corner tt --out build/signoff/fit
+	$(PYTHON) -m tools.fit write build/signoff/fit/spec/fit_check/tt
 
 # each block's shortest bench at the crossings of the ranges, and recovery from IIN = 0, outside CI
 CROSSINGS := signoff/crossings/crossings.toml

@@ -14,8 +14,8 @@ showed in the waveforms.
    slow ramp they did not pull pgate until VDD stopped rising, and the large nfet gates then charged from the
    degenerated branch-1 current alone.
 
-The sense device is now w=16, a third of the pair's W/L against a sixteenth before. The start devices
-are low-threshold (w=1, l=2), and a third one, xstartn, charges ngate from VDD as a follower of the kick. It is
-off once the kick sits at emit1, 0.4 V below ngate. With the short pfet cascodes of ``ptat_cascode_gate_area.rst``
-ptat_start gives 35.2 us at tt, 41.8 us at ss and 29.4 us at ff, and 29.0 to 42.7 us at the crossings (signoff
-sim, schematic).
+The sense device is now w=16, a third of the pair's W/L against a sixteenth before. The start devices are
+low-threshold (w=1, l=2), and a third one, xstartn, charges ngate from VDD as a follower of the kick. It is off
+once the kick sits at emit1, 0.4 V below ngate. With the short pfet cascodes described in "Wide pfet cascodes
+slowed the degenerated core's loop", ptat_start gives 35.2 us at tt, 41.8 us at ss and 29.4 us at ff, and 29.0
+to 42.7 us at the crossings (signoff sim, schematic).

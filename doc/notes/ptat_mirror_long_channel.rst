@@ -14,4 +14,4 @@ a fixed current, so the kit's longest device gives no more than the third found 
 
 The mirror devices were kept at w=192, l=8, and each got four res_high_po units of source degeneration. About
 0.11 V across them at tt cuts a threshold offset's share of the current from 17.5 /V to about 6 /V, twice what
-the same headroom buys as saturation voltage (``k_spread_mirror.rst``).
+the same headroom buys as saturation voltage. "K spread from the PTAT mirror" records the attempts.
