@@ -41,6 +41,10 @@ xp2 pdrain2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 a
 xcv1 VPTAT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 cwire_pgate pgate VSS 10f
 .ends ptat
+.subckt ktrim VDD VSS VPTAT VTRIM TRIM_K6 TRIM_K5 TRIM_K4 TRIM_K3 TRIM_K2 TRIM_K1 TRIM_K0
+xbase1 tap0 base1 VSS sky130_fd_pr__res_high_po w=1.41 l=117
+xk6short coarse6 TRIM_K6 coarse5 VSS sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16
+.ends ktrim
 .subckt refbuf VDD VSS IBIAS VIN VOUT
 xnb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends refbuf
@@ -83,7 +87,7 @@ def test_perturbed_netlist_sources():
     text, budget = kbudget.perturbed_netlist(CELLS)
     assert [(device.cell, device.name, device.group) for device in budget] == [
         ("ptat", "xq13", "pnps"), ("ptat", "xr1a", "r1_r2"), ("ptat", "xp2", "mirror_diode"),
-        ("refbuf", "xnb", "refbuf_bias")]
+        ("ktrim", "xbase1", "r1_r2"), ("ktrim", "xk6short", "trim_switches"), ("refbuf", "xnb", "refbuf_bias")]
     lines = text.splitlines()
     assert "xp2 pdrain2 kb_xp2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=8 nf=32 ad=55.68 as=55.68 pd=385.16 " \
            "ps=385.16" in lines
@@ -142,7 +146,8 @@ def test_sigmas_and_shares_known_answer(tmp_path):
     _, budget = kbudget.perturbed_netlist(CELLS)
     nominal = kbudget.records("nominal name=output value=0.25\n"
                               "nominal name=ptat.xq13 emitter=1e-06 collector=-9.5e-07\n"
-                              "nominal name=ptat.xr1a head=0.002 body=0.3\n", "nominal")
+                              "nominal name=ptat.xr1a head=0.002 body=0.3\n"
+                              "nominal name=ktrim.xbase1 head=0.002 body=0.3\n", "nominal")
     sigmas = kbudget.sigmas_of(budget, nominal, constants)
     assert sigmas["ptat", "xq13"] == pytest.approx(math.hypot(0.13 * 1.662e-2 * 1e-6, 0.45 * 5.537e-2 * 5e-8))
     assert sigmas["ptat", "xr1a"] == pytest.approx(math.hypot(0.3 * 2.06e-2 / math.sqrt(1.41 * 117),
@@ -150,6 +155,8 @@ def test_sigmas_and_shares_known_answer(tmp_path):
     changes = kbudget.records("change name=ptat.xq13 half=-0.0001 plus=0.2499 minus=0.2501\n"
                               "change name=ptat.xr1a half=0.0 plus=0.25 minus=0.25\n"
                               "change name=ptat.xp2 half=0.00075 plus=0.25075 minus=0.24925\n"
+                              "change name=ktrim.xbase1 half=0.0 plus=0.25 minus=0.25\n"
+                              "change name=ktrim.xk6short half=0.0 plus=0.25 minus=0.25\n"
                               "change name=refbuf.xnb half=-0.001 plus=0.249 minus=0.251\n", "change")
     shares = kbudget.shares(budget, changes, 0.25)
     assert shares["ptat.xq13"] == pytest.approx(0.04)
@@ -166,7 +173,9 @@ def test_failed_or_missing_change_fails(tmp_path):
     _, budget = kbudget.perturbed_netlist(CELLS)
     good = {"ptat.xq13": {"half": 1e-4, "plus": 0.2501, "minus": 0.2499},
             "ptat.xr1a": {"half": 0.0, "plus": 0.25, "minus": 0.25},
-            "ptat.xp2": {"half": 1e-3, "plus": 0.251, "minus": 0.249}}
+            "ptat.xp2": {"half": 1e-3, "plus": 0.251, "minus": 0.249},
+            "ktrim.xbase1": {"half": 0.0, "plus": 0.25, "minus": 0.25},
+            "ktrim.xk6short": {"half": 0.0, "plus": 0.25, "minus": 0.25}}
     with pytest.raises(ValueError):
         kbudget.shares(budget, good, 0.25)
     good["refbuf.xnb"] = {"half": 0.1, "plus": 0.35, "minus": 0.15}
@@ -199,7 +208,7 @@ def test_largest_share_in_both_orders():
 
 def budget_log(scale):
     lines = ["running kbudget_changes.sp", f"vref_mv = {268 * scale:.4f}"]
-    for key, _, _, _ in kbudget.GROUPS:
+    for key in kbudget.GROUP_NAMES:
         value = 0.1 if key == kbudget.RATIO_GROUP else 0.5 / scale if key == "mirror_diode" else 0.01 / scale
         lines.append(f"share_{key}_pct = {value:.6f}")
     return "\n".join(lines) + "\n"

@@ -12,7 +12,7 @@ from tools import revision
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "kbudget" / "harness.sp"
-CELLS = ("ptat", "refbuf")
+CELLS = ("ptat", "ktrim", "refbuf")
 OUTPUT = "vref"
 KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
@@ -40,7 +40,9 @@ GROUPS = [
     ("nfet_pair", "nfet pair", "ptat", r"xn[12][a-z]?"),
     ("nfet_cascodes", "nfet cascodes", "ptat", r"xnc[12][a-z]?"),
     ("pnps", "pnps", "ptat", r"xq\d+"),
-    (RATIO_GROUP, "R1:R2", "ptat", r"xr[12]\w*"),
+    (RATIO_GROUP, "R1:R2", "ptat", r"xr1\w*"),
+    (RATIO_GROUP, "R1:R2", "ktrim", r"x(fine|base|seg)\w*"),
+    ("trim_switches", "trim switches", "ktrim", r"xk\d(short|n|p)|xtap\d"),
     ("cascode_strings", "cascode bias strings", "ptat", r"xr[np]\d+"),
     ("startup", "start-up", "ptat", r"xstart\w*|xsense"),
     ("refbuf_pair", "refbuf pair", "refbuf", r"xpi[np]"),
@@ -48,8 +50,9 @@ GROUPS = [
     ("refbuf_mirror", "refbuf mirror", "refbuf", r"xn[lo]"),
     ("refbuf_mirror_cascodes", "refbuf mirror cascodes", "refbuf", r"xnc(in|out)"),
     ("refbuf_bias", "refbuf bias", "refbuf", r"xn[bm]|xp[bt]|xrcas"),
+    ("refbuf_well", "refbuf well supply", "refbuf", r"xrwell\d+|xwellstart|xstartpull"),
 ]
-GROUP_NAMES = {key: name for key, name, _, _ in GROUPS}
+GROUP_NAMES = {key: name for key, name, _, _ in GROUPS}  # a group may span cells, so it is listed once
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 RECORD = re.compile(r"^(nominal|change)\s+(.*)$")
 FIELD = re.compile(r"(\w+)=(\S+)")
@@ -401,7 +404,7 @@ def root_square(values):
 
 def group_shares(budget, device_shares):
     """Root-square sum of the device shares within each group, every group listed."""
-    found = {key: [] for key, _, _, _ in GROUPS}
+    found = {key: [] for key in GROUP_NAMES}
     for device in budget:
         found[device.group].append(device_shares[f"{device.cell}.{device.name}"])
     return {key: root_square(values) for key, values in found.items()}
@@ -486,7 +489,7 @@ def read_figures(text, names):
 
 def budget_figures(folder):
     """Group shares and VREF of the budget runs at each temperature."""
-    names = [f"share_{key}_pct" for key, _, _, _ in GROUPS] + ["vref_mv"]
+    names = [f"share_{key}_pct" for key in GROUP_NAMES] + ["vref_mv"]
     found = {}
     for temp in TEMPERATURES:
         logs = list(Path(folder).glob(f"spec/kbudget/tt_temp_{temp:g}*/command.log"))
@@ -532,7 +535,7 @@ def largest(group_values):
 def summary(figures):
     """Per-group shares at each temperature, their exponents, and the root-square sums."""
     rows = []
-    for key, name, _, _ in GROUPS:
+    for key, name in GROUP_NAMES.items():
         values = [figures[temp][f"share_{key}_pct"] for temp in TEMPERATURES]
         power = exponent(values[0], values[-1])
         rows.append({"key": key, "name": name, "values": values, "exponent": power,
@@ -554,8 +557,8 @@ def write_record(budget_folder, spread_folder, doc=ROOT / "doc"):
     at_27 = {row["key"]: row["values"][1] for row in rows}
     worst_key, worst_value = largest(at_27)
     made_on = revision.commit()
-    source = (f"the kbudget bench (signoff/records/records.toml, schematic ptat and refbuf, tt, 1.8 V, 0, 27 and "
-              f"70 C) and the transfer_op bench at tt with {SAMPLES} samples (seeds 1 to {SAMPLES}, schematic with "
+    source = (f"the kbudget bench (signoff/records/records.toml, schematic ptat, ktrim at word 64 and refbuf, tt, "
+              f"1.8 V, 0, 27 and 70 C) and the transfer_op bench at tt with {SAMPLES} samples (seeds 1 to {SAMPLES}, schematic with "
               f"the log core and the DDA pairs extracted), at commit {made_on}")
 
     with open(Path(doc) / "kbudget.csv", "w") as out:
