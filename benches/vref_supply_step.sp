@@ -4,6 +4,7 @@
 .param vdd=1.8
 .include ../spice/logcore.spice
 .include ../spice/ptat.spice
+.include ../spice/ktrim.spice
 .include ../spice/refbuf.spice
 
 * supply through the converter harness's 2 ohm source, stepped by 10 mV at 10 us
@@ -19,9 +20,10 @@ iref 0 REF dc 1.4u
 cref REF 0 1p
 xlog IN REF 0 logcore
 
-* reference path and VR follower as in the top level
+* reference path at the default trim word and VR follower as in the top level
 xptat VDD 0 VPTAT IB1 IB2 IB3 IB4 ptat
-xrefbuf VDD 0 IB2 VPTAT VREF refbuf
+xktrim VDD 0 VPTAT VTRIM VDD 0 0 0 0 0 0 ktrim
+xrefbuf VDD 0 IB2 VTRIM VREF refbuf
 xvrbuf VDD 0 IB3 VR_INPUT VR refbuf
 
 * VR follower input, moved to the top of REF's range for the well check
@@ -36,17 +38,17 @@ xload_ref VREF 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xload_vr VR 0 sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 
 .control
-save v(VDD) v(VPTAT) v(VREF) v(VR) v(REF) v(VR_INPUT)
+save v(VDD) v(VPTAT) v(VTRIM) v(VREF) v(VR) v(REF) v(VR_INPUT)
 + v(xrefbuf.WELL) v(xrefbuf.TAIL) v(xvrbuf.WELL) v(xvrbuf.TAIL)
 tran 20n 70u
 
 * values just before the step, 5 us after it, and the largest excursion over the next 60 us
 let before = 10u - 10n
 let after = 15u
-meas tran vptat_before find v(VPTAT) at=$&before
+meas tran vtrim_before find v(VTRIM) at=$&before
 meas tran vref_before find v(VREF) at=$&before
 meas tran vr_before find v(VR) at=$&before
-meas tran vptat_after find v(VPTAT) at=$&after
+meas tran vtrim_after find v(VTRIM) at=$&after
 meas tran vref_after find v(VREF) at=$&after
 meas tran vr_after find v(VR) at=$&after
 meas tran vref_high max v(VREF) from=$&before to=70u
@@ -56,7 +58,7 @@ meas tran vdd_after find v(VDD) at=$&after
 meas tran well_before find v(xrefbuf.WELL) at=$&before
 meas tran well_after find v(xrefbuf.WELL) at=$&after
 
-let vptat_step_uv = 1e6*(vptat_after - vptat_before)
+let vtrim_step_uv = 1e6*(vtrim_after - vtrim_before)
 let vref_step_uv = 1e6*(vref_after - vref_before)
 let vr_step_uv = 1e6*(vr_after - vr_before)
 let vdd_step_mv = 1000*(vdd_after - vdd_before)
@@ -66,7 +68,7 @@ if vref_before - vref_low > vref_high - vref_before
   let vref_peak_uv = 1e6*(vref_low - vref_before)
 end
 let vref_change_uv = abs(vref_step_uv)
-print vdd_step_mv well_step_uv vptat_step_uv vr_step_uv vref_peak_uv
+print vdd_step_mv well_step_uv vtrim_step_uv vr_step_uv vref_peak_uv
 print vref_step_uv vref_change_uv
 
 * check each pair's well against its tail, with the VR follower also at REF = 0.68 V

@@ -38,7 +38,7 @@ Block diagram
    IREF --+--[logcore: 14 pnp]--VSS                                        |--> VA = VR + 2 (IN - REF)
           +-- REF --+---------------------------> pair 2: VR against REF --+
                     +--> refbuf (VR follower) --> VR
-   ptat --VPTAT--> refbuf --> VREF (20 pF MIM)
+   ptat --VPTAT--> ktrim (R2 tap, TRIM_K[6:0]) --VTRIM--> refbuf --> VREF (15 pF MIM)
      | IB1 IB2 IB3 IB4 bias currents
      v
    cdac: P array samples VA, N array samples VR, top plates at VMID, then trials against VREF and VSS

@@ -94,7 +94,7 @@ Second review
        top-plate reset puts on VR and VA in continuous running.
      - hides up to 2.5 % at 200 uA
      - Every judged point follows a real conversion at the same current in the same transient (third review,
-       case 3). VR now comes from a follower with 20 pF.
+       case 3). VR now comes from a follower with 15 pF.
      - accuracy, accuracy_low, slope_drift, fit_current
    * - A PTAT core that never starts settles at once to 0 V and passes a settling-time row.
      - a dead part passes

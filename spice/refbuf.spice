@@ -83,7 +83,7 @@ xncout VOUT CASCODE_TOP SOUT VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18
 xnl SIN MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
 xno SOUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=256 l=4 nf=32 ad=74.24 as=74.24 pd=512.58 ps=512.58
 
-* decoupling, 20 pF from four plates
+* decoupling, 15 pF from four plates
 xc1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xc2 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xc3 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43

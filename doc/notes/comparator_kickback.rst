@@ -5,7 +5,7 @@ In the first whole-circuit conversions at tt the comparator decided wrongly for 
 top plates (8 LSB), with the sign set by the code: too high near code 240 and too low near code 940. The
 StrongARM's input pair (160 um2 a device) pulled both top plates down by about 50 mV within 5 ns of the strobe
 while its channel formed. Part of that charge came through the bottom plates from VREF, which dipped by several
-millivolts on its 20 pF before refbuf could respond. The P array holds the code's units on VREF and the N array
+millivolts on its 15 pF before refbuf could respond. The P array holds the code's units on VREF and the N array
 the complement, so the dip reached the two top plates unequally and looked like an input of a few millivolts
 while the latch was still deciding.
 

@@ -7,7 +7,7 @@ showed in the waveforms.
 
 1. xsense copies the nfet pair at its VGS. The wider pair ran 46 mV lower, so the w=1 sense device carried a
    quarter of its former current and left the kick on for about 70 us after the core had started. The core
-   overshot and VPTAT came down with R2 and its 20 pF.
+   overshot and VPTAT came down with R2 and its 15 pF.
 2. The degenerated diode holds pgate much less firmly than the plain one, whose current rose exponentially as
    pgate fell. On the fast ramp at tt the start devices pulled pgate 0.4 V below its final value.
 3. At ss, 0 C the regular start devices had a VGS near their threshold, since their sources sit on emit1. On the

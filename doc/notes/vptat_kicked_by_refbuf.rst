@@ -7,7 +7,7 @@ capacitance goes to the body, so about 6 pF joined the tail to VPTAT, whose only
 270 kOhm). Each DAC trial pulled VREF down, the tail followed, VPTAT followed the tail, and VPTAT then crept
 back with a time constant above 1 us.
 
-Two changes fixed it. A 20 pF MIM capacitor on VPTAT inside ptat holds VPTAT during the kick, and refbuf's
+Two changes fixed it. A 15 pF MIM capacitor (four 43 um plates) on VPTAT inside ptat holds VPTAT during the kick, and refbuf's
 pair wells now go to VDD, so the gate-to-body capacitance is a fixed load instead of a path from the tail. The
 well change cut VPTAT's step from each trial from 33 uV to 3.5 uV at ss. The wells cost about 0.15 V of
 headroom, and at ss with REF at 0.68 V the VR buffer's tail device keeps 0.31 V.
