@@ -1,12 +1,16 @@
 K spread from the PTAT mirror
 =============================
 
-The PTAT core's pfet mirror now has four res_high_po units (108.8 kOhm) in the source of each leg, about 0.11 V
-at tt. A threshold offset on a mirror device then moves its current by about 6 /V instead of the 17.5 /V of the
-plain mirror in weak inversion. The nfet pair is w=384, l=8 instead of w=64, l=4. The pfet cascodes are w=192, l=1,
-and the nfet cascodes w=256, l=1, whose low VSG pays for the degeneration's 0.1 V in both branches, so the nfet
-string has four units instead of five and the pfet string one instead of five. The start-up pulls pgate and pcasc
-with low-threshold devices and ngate up with a follower of the kick, and its sense device is w=16.
+The PTAT core's pfet mirror has two res_high_po units (54.4 kOhm) in the source of each leg, about 0.055 V at
+tt, which cuts a threshold offset's share of the branch current from the plain mirror's 17.5 /V to about 9 /V.
+The nfet pair is w=384, l=8 instead of w=64, l=4, the nfet cascodes w=512, l=2 and the pfet cascodes w=384, l=2,
+with four units in the nfet string and two in the pfet string. The start-up pulls pgate and pcasc with
+low-threshold devices and ngate up with a follower of the kick, and its sense device is w=16.
+
+A first cut with four units a leg and l=1 cascodes met the aim for the shares that fall as 1/T (0.38 % at 27 C),
+and the attempts and results below up to "Two units a leg" describe it. It lost 0.15 % of K at ss, 0 C, 1.62 V,
+where its cascodes ran out of headroom, and accuracy_10n went to 6.67 % at ss against 6 %. "Degenerated PTAT
+mirror lost K at ss" records that failure and the attempts that led to two units.
 
 Attempts
 --------
@@ -218,10 +222,23 @@ of the core in saturation. The tightest are these.
      - 0.135
      - 0.073
 
+Two units a leg
+---------------
+
+The kept core's budget (``make kbudget`` at commit 3c070c7, schematic ptat, ktrim and refbuf at tt) gives 0.512 %
+at 27 C for the shares that fall as 1/T (0.558 % at 0 C and 0.454 % at 70 C), and 0.540 % for all groups. The
+mirror's three legs come to 0.45 % root-square of that, the nfet pair to 0.14 %. Over the 30 samples of
+transfer_op VREF's sigma is 1.63 mV (0.61 %), against 2.77 mV (1.03 %) before any change and 0.79 mV (0.29 %)
+with four units. The aim of 0.4 % for the 1/T shares is not met.
+
+At the three corners (signoff sim, schematic) ptat_startup gives 37.2, 44.9 and 30.3 us at tt, ss and ff,
+slope_drift 0.018, 0.022 and 0.065 %, and refbuf_stability 83.2, 83.9 and 82.4 deg.
+
 Open items
 ----------
 
-The thermal shares meet 0.4 % at 27 C but not the architecture's aim of about 0.2 %. Counted with the
-degeneration, all shares but R1:R2 come to 0.402 % at 27 C. What remains is spread over the mirror (0.29 %
-root-square), refbuf's pair and mirror (0.19 %), the nfet pair (0.14 %) and the pnps (0.09 %). More degeneration
-has no headroom left at ss, 0 C, and a larger mirror slows the start-up.
+The shares that fall as 1/T stay at 0.51 % at 27 C against the aim of 0.4 %. Of the three recorded attempts
+that change the mirror (a longer mirror, four units of degeneration, two units with longer cascodes), only four
+units met it, and they need about 0.06 V more headroom in branch 1 than ss, 0 C, 1.62 V leaves. A wider mirror
+at two units slowed the start-up at ss past its row. The trim at 27 C takes out the whole spread there, and what
+remains at 0 and 70 C is judged by the trimmed rows.
