@@ -18,15 +18,46 @@ You recover the current from a code with
 
 .. code-block:: text
 
-   I = IREF * 10 ** ((code - offset) / slope)
+   I = IREF * 10 ** ((code - offset - part_offset) / slope)
 
-where IREF is the 1.4 uA reference, offset = 510.6964 and slope = 231.0234 codes a decade. The constants are
+where IREF is the 1.4 uA reference, offset = 510.7059 and slope = 230.9996 codes a decade, and part_offset is the
+part's own constant in LSB from its production trim (0 for an untrimmed part). The typical constants are
 generated into the project's fit file by ``make fit`` from fractional codes at 100 nA and 100 uA at the typical
 corner (tt, 1.8 V, 27 C), and CI checks that they are still current (fit_current, at most 0.1 LSB). Code 511 is
 about 1.40 uA, code 280 about 140 nA and code 742 about 14.0 uA.
 
 Codes 0 and 1023 are the clipped ends. Below 10 nA the code falls toward 0 and above 200 uA it rises toward 1023,
 and neither damages the circuit.
+
+Production trim
+---------------
+
+K = VREF / VT sets the slope, and it spreads between parts (0.61 % sigma over 30 mismatch samples at tt,
+transfer_op at commit 3c070c7, schematic with the log core and the DDA pairs extracted), which moves 10 nA and
+200 uA by several LSB before trim. You trim each part once, at 27 C and 1.8 V:
+
+1. Set TRIM_K to 64 and convert 100 nA and 100 uA. Average at least 64 conversions of each into a fractional
+   code. The converter's own noise of about 0.4 LSB rms dithers the codes, so the average resolves 0.1 LSB.
+2. Take the slope S = (code at 100 uA - code at 100 nA) / 3 in codes a decade, and choose the word
+
+   .. code-block:: text
+
+      TRIM_K = round(1314 - (1314 - word) * S / 230.9996)
+
+   where word is the one in use. K falls by 0.08 % for each step of the word, and the string is straight in the
+   word, so 1314 is the word at which it would reach zero.
+3. Set the new word, convert both currents again in the same way, and repeat step 2 once if it gives another
+   word. Keep the word after that repeat.
+4. Store part_offset = ((code at 100 nA - F(100 nA)) + (code at 100 uA - F(100 uA))) / 2 from the codes at the
+   final word, where F(I) = offset + slope * log10(I / IREF) is the typical fit.
+
+The word must lie from 0 to 127. Word 0 raises K by 5.12 % and word 127 lowers it by 5.04 %, and the mismatch
+samples chose words from 43 to 73. The trimmed errors in the characteristics come from the mismatch bench, which
+follows this procedure on each sample with the codes of the analog path's operating points (511 + 512 (VA - VR) /
+VREF, moved by the sample's own conversion shift) in place of averaged conversions. The two agreed within
+0.20 LSB at 10 nA, 1 uA and 200 uA. In the CI run of commit 030c508 one sample found no operating point at 70 C
+and another a false one, so the trimmed figures are those of the other 28 samples and the rows are not yet
+judged.
 
 Block diagram
 -------------
@@ -167,7 +198,8 @@ from 30 fixed-seed samples at tt.
 
 The source column says where each figure comes from. "Extracted core" means the whole circuit simulated on
 transistors with the log core and the DDA pairs from their extracted layouts and the other blocks as
-schematics, in the CI run of commit 099e6eb. "Model" means the real-number model with its parameters from
+schematics, in the CI run of commit 030c508. The mismatch bench failed on one of its 30 samples in that run,
+so its figures are the worst of the other samples, read from the same run's logs. "Model" means the real-number model with its parameters from
 block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` recorded with the figure.
 
 .. list-table::
@@ -197,7 +229,7 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
    * - Slope
      - fit at tt
      -
-     - 231.02
+     - 231.00
      -
      - codes a decade
      - extracted core, make fit
@@ -212,44 +244,72 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - worst of six currents
      -
      - 1.92
-     - 2.19
+     - 2.14
      - %
      - extracted core
    * - Expanded current error, 10 nA
      -
      -
-     - 3.96
-     - 5.87
+     - 3.99
+     - 5.84
      - %
      - extracted core
    * - Slope drift, 0 to 70 C
      -
      -
-     - 0.023
-     - 0.075
+     - 0.018
+     - 0.065
      - %
      - extracted core
    * - Error at 1 uA with mismatch
-     - worst of 30 samples
+     - worst of 29 samples, before trim
      -
      -
-     - 4.68
+     - 2.91
      - %
      - extracted core
    * - Error at 10 nA with mismatch
-     - worst of 30 samples, before trim
+     - worst of 29 samples, before trim
      -
      -
-     - 20.9
+     - 11.1
      - %
      - extracted core
    * - Error at 200 uA with mismatch
-     - worst of 30 samples, before trim
+     - worst of 29 samples, before trim
      -
      -
-     - 20.0
+     - 12.7
      - %
      - extracted core
+   * - Error after trim, 10 nA
+     - worst of 28 samples at 0, 27 and 70 C
+     -
+     -
+     - 5.42
+     - %
+     - extracted core, operating points
+   * - Error after trim, 1 uA
+     - worst of 28 samples at 0, 27 and 70 C
+     -
+     -
+     - 1.10
+     - %
+     - extracted core, operating points
+   * - Error after trim, 200 uA
+     - worst of 28 samples at 0, 27 and 70 C
+     -
+     -
+     - 2.31
+     - %
+     - extracted core, operating points
+   * - TRIM_K chosen
+     - 29 samples
+     - 43
+     -
+     - 73
+     -
+     - extracted core, operating points
    * - Bandwidth at 10 nA
      - 70 C
      - 22.3
@@ -275,14 +335,14 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - 5 us before sampling, 10 nA
      - 4.3
      - 6.0
-     - 8.1
+     - 8.0
      - LSB
      - extracted core
    * - Reference start-up
      -
-     - 30.6
-     - 35.0
-     - 40.9
+     - 30.3
+     - 37.2
+     - 44.9
      - us
      - extracted core
    * - DNL
@@ -308,9 +368,9 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - extracted core, make noise
    * - Model against transistors at 1 uA
      -
-     - 0.045
-     - 0.195
-     - 0.195
+     - 0.043
+     - 0.196
+     - 0.196
      - LSB
      - model and extracted core
    * - Model against transistors, 10 nA to 200 uA
@@ -379,10 +439,9 @@ Limitations
 These rows of the specification are not met, and each stands in the project's pending list with its best
 figure and its recorded attempts:
 
-- The DAC's MSB trial at the low end of the range is not settled to 0.1 LSB at the strobe at ff (3.23 LSB) and
-  at 1.62 V (7.40 LSB at tt, 8.13 LSB at ff). Later trials settle under 0.05 LSB.
-- Before trim, the spread of K between samples (1.03 % sigma) moves the slope, so the error of one part at 10 nA
-  and 200 uA reaches 20 %. You must trim each part, or calibrate its slope at two currents, to meet 6 % and 3 %
-  there.
+- The DAC's MSB trial at the low end of the range is not settled to 0.1 LSB at the strobe at ff (5.02 LSB) and
+  at 1.62 V (8.34 LSB at tt, 7.63 LSB at ff).
+- Before trim, the spread of K between samples (0.61 % sigma) moves the slope, so the error of one part at 10 nA
+  and 200 uA reaches 11 to 13 %. You must trim each part (see Production trim) to meet 6 % and 3 % there.
 - The 3 % stretch target at 10 nA is met at ff only, and a 10 mV supply step shortly before sampling shifts the
   code by several LSB, so keep VDDA quiet while the converter samples.

@@ -200,10 +200,12 @@ until the front end is reworked.
        be trimmed in the netlist, while the datasheet told users to trim each part, and a part 4 % high clips
        10 nA.
      - 20 % at the range ends before trim, and no trim on silicon
-     - ``make kbudget`` gives each matched group's share of K's sigma (``doc/kbudget.rst``), and the largest
-       shares are cut in the PTAT core (``doc/notes/k_spread_mirror.rst``). A 7-bit TRIM_K word on the macro
-       selects R2 in steps of 0.08 % of K (ktrim), and a tester finds it with a per-part offset constant for
-       software.
+     - ``make kbudget`` gives each matched group's share of K's sigma (``doc/kbudget.rst``). Two units of source
+       degeneration in the PTAT mirror, a wider nfet pair and l=2 cascodes cut K's sigma over 30 samples from
+       1.03 % to 0.61 % (``doc/notes/k_spread_mirror.rst``). Four units cut it to 0.29 % but cost K 0.15 % at ss,
+       1.62 V, 0 C, where accuracy_10n rose to 6.67 % (``doc/notes/ptat_degeneration_headroom_ss.rst``). A 7-bit
+       TRIM_K word on the macro selects R2 in steps of 0.08 % of K (ktrim), and a tester finds it with a per-part
+       offset constant for software.
      - trim_step, trim_monotonic, trim_range (ktrim_steps at every corner), trimmed_10n, trimmed_1u,
        trimmed_200u, trim_agreement and trim_word_in_range (mismatch, 30 samples), mismatch_10n, mismatch_200u
    * - Every share of K but the resistor ratio is a weak-inversion threshold term that falls as 1/T, so a trim at
@@ -221,6 +223,9 @@ until the front end is reworked.
    * - ``.ci/run`` used 264 CPU-minutes, which a two-core machine cannot finish inside CI's 120 minutes.
      - nothing lands on a two-core machine
      - KLU for the converter transients, a comparator offset ramp half as long, the 10 nA tracking read from the
-       accuracy transient, and the trim search on operating points beside the mismatch conversions
+       accuracy transient, the trim search on operating points beside the mismatch conversions, a looser
+       tolerance for the mismatch bench's 1 uA and 200 uA conversions, and the log core's dummies out of its
+       simulated extraction
        (``doc/notes/ci_time.rst``).
-     - the CPU-minutes of the CI run named in the README
+     - the CPU-minutes of the CI run named in the README, 516 for commit 030c508 on 8 cores, not met
+       (``signoff/pending``)

@@ -60,3 +60,67 @@ core and pairs, and judged by whether any figure moved by more than 0.05 LSB or 
 
 The relative tolerance stays at 1e-4. The 10 nA conversions at ff and the slope over temperature move by tenths of
 an LSB with every change of the time step, so those figures carry a numerical uncertainty of that size.
+
+The CI run of commit 030c508
+----------------------------
+
+A clean clone's ``time bash .ci/run`` with an empty HOME, on this machine (8 cores) with nothing else running,
+took 4212 s of wall time and 516 CPU-minutes (513 user, 3 sys), against the limit of 150. It ended with SIGNOFF
+FAIL for burdenlog, because the mismatch bench failed on one sample ("Trim search operating points at 70 C"),
+and SIGNOFF PASS for logcore and dda_pairs. The planted faults were not run, as the failed spec check stopped the
+configuration before them. The run times summed by bench, each run's span from its first file to its last, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed run time (min)
+   * - mismatch (three conversions and the trim search a sample)
+     - 30
+     - 265.8
+   * - slope
+     - 3
+     - 49.9
+   * - accuracy
+     - 3
+     - 46.3
+   * - supply_step
+     - 3
+     - 30.9
+   * - comparator_offset
+     - 60
+     - 26.5
+   * - steps
+     - 3
+     - 26.4
+   * - model
+     - 3
+     - 16.5
+   * - accuracy_low
+     - 3
+     - 15.2
+   * - cdac_settle
+     - 6
+     - 10.4
+   * - dda_sweep
+     - 3
+     - 8.5
+   * - the rest
+     - 
+     - 13.2
+
+Eight runs at a time inflate each run's CPU time on this machine. The 10 nA conversion deck of one mismatch
+sample took 3.1 CPU-minutes alone and about 3.5 minutes beside seven others, and the same deck at commit e7b85e6,
+before the trim string and the new reference, 2.8 CPU-minutes alone. The levers above did not bring the run near
+150 CPU-minutes. The figure is not met and stands in ``signoff/pending``.
+
+What is left
+------------
+
+The mismatch bench is half of the run. Its 10 nA conversion simulates three conversions, because the first one
+after the operating point has no precharge before its tracking and reads about 9 LSB high, so the judged one
+needs a good predecessor. A first conversion that starts from a precharged array, in the logic or in the harness,
+would save a third of every 10 nA transient (mismatch, accuracy_low and the 10 nA points of the other benches).
+The slope and accuracy benches convert each current at each corner in a transient of its own, and the slope
+bench's 0 and 70 C conversions could share one transient a corner.

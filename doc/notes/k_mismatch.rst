@@ -16,5 +16,17 @@ Three changes were tried against it:
 
 Neither enlargement moved the sigma much, so neither device sets it alone. refbuf's pair and mirror, the pnp
 arrays and the R1 and R2 strings were not tried one by one. The 3 % row needs a sigma about five times smaller,
-which area alone would not give. K is trimmed by the segments of R2, so these rows judge the untrimmed
+which area alone would not give. These rows judge the untrimmed
 converter. They stay open in ``signoff/pending``.
+
+Fourth attempt, the PTAT mirror
+-------------------------------
+
+``make kbudget`` found most of the spread in the PTAT core's pfet mirror ("K budget by matched group" in the
+project's doc folder), which the three attempts above never changed. Two units of source degeneration in each
+mirror leg, a wider nfet pair and l=2 cascodes ("K spread from the PTAT mirror") cut VREF's sigma over the same
+30 samples to 1.63 mV (0.61 %, transfer_op at commit 3c070c7). In the CI run of commit 030c508 mismatch_10n
+gave up to 11.1 % (10 of 29 samples above 6 %) and mismatch_200u up to 12.7 % (17 of 29 above 3 %), extracted
+log core and pairs, with sample 1 lost to the trim search's failure. The rows stay open. TRIM_K on the macro now
+trims K on silicon, and the trimmed rows judge the trimmed converter.
+

@@ -209,3 +209,13 @@ codes by +0.27 and +0.25 LSB before and by +0.17 and +0.16 LSB after
 (``/work/runs/refbuf/diag_supply_trials_before_tt`` and ``_after_tt``).
 
 vref_supply_step takes 3 to 4 s of CPU a corner.
+
+With the trim string and the two-unit mirror
+--------------------------------------------
+
+The figures above come from the bench as it stood before R2 moved into ktrim. With ktrim at word 64 between
+ptat and refbuf, the same bench gave 157, 261 and 144 uV at tt, ss and ff with the four-unit mirror (commit
+4e8bdf0 with the bench mended), and 257, 395 and 234 uV with the kept two-unit mirror (commit 3c070c7), in
+every case with VTRIM moving by as much as VREF (signoff sim, schematic). The PTAT core's own supply path is
+what is left, and it grew with the lower degeneration. The stretch row stays unmet.
+

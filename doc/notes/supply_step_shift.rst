@@ -6,8 +6,13 @@ before it at the same current. It gave +6.0 LSB at 10 nA and -1.1 LSB at 200 uA 
 and +4.3 and +0.5 LSB at ff (signoff sim, extracted log core and pairs), against the 1 LSB of the stretch row
 supply_step_shift.
 
-At tt and ss the opposite signs at the two ends point to a change of the reference, as a larger VREF pulls every code toward
-mid-scale. The review of the first cut saw VREF rise by 1.16 mV 0.5 us after a 10 mV step, through refbuf's pair,
-whose n-wells sit on VDDA. The larger shift at 10 nA than at 200 uA suggests a second, offset-like term there.
-Neither mechanism was isolated in a run. The supply of the converter must be quiet during conversions, and the
-README states the figures. No change was made for it.
+The bench steps VDDA up before the 10 nA conversion and back down before the 200 uA one, so the 200 uA figure
+is the shift for a step down. A step up therefore raises the code at both ends at tt and ss (+6.0 and +1.1 LSB at
+tt), which a larger VREF would not do, since it pulls both ends toward mid-scale. The shift acts as an offset on
+VA - VR that is larger at 10 nA, where the input node is slowest. The review of the drawn core traces most of it
+to the DDA's output stage, whose gate is tied to VA through the Miller capacitor. A first reading of the figures
+took the opposite signs for a change of the reference.
+
+refbuf's n-wells did couple a step into VREF (+543 uV at tt 5 us after a 10 mV step), and they now sit on a node
+filtered from VDDA ("refbuf's pair wells carried supply steps into VREF"). That changed the shift at 10 nA by
+little, and the supply of the converter must still be quiet during conversions. The README states the figures.

@@ -38,8 +38,23 @@ through pair 1 and spoil the tracking at 10 nA.
 After a long time at IIN = 0 the input node falls toward 0.1 V, and at 10 nA the first good code is the tenth
 conversion, 500 us after the current returns (`doc/crossings.rst`).
 
-Software expands a code as `I = IREF 10^((code - offset) / slope)` with the constants of
-`fit/burdenlog_fit.txt`, taken from fractional codes at 100 nA and 100 uA at tt, 27 C.
+Software expands a code as `I = IREF 10^((code - offset - part_offset) / slope)` with the constants of
+`fit/burdenlog_fit.txt`, taken from fractional codes at 100 nA and 100 uA at tt, 27 C, and the part's own offset
+constant from its production trim.
+
+## Production trim
+
+K = VREF / VT sets the slope, and its spread between parts moves the range ends by several percent before trim.
+Each part is trimmed once at test, at 27 C and 1.8 V, from averaged conversions of 100 nA and 100 uA. The tester
+sets the 7-bit TRIM_K word, which selects a tap of R2 in the ktrim block so that K falls by 0.08 % a step, from
+the measured slope, repeats the measurement once at the new word, and then stores the part's offset, the mean
+distance of its two codes from the typical fit, as a constant for software. The datasheet gives the procedure.
+
+The offset is a stored constant rather than a TRIM_OFS word on the macro. An analog offset trim would have to
+inject a charge into the DAC or a current beside IREF, which adds a block with its own mismatch, drift and
+settling to the most sensitive nodes of the converter, while software already applies an offset in every
+expansion. The constant costs no silicon, has no step size, and a part's untrimmed offset of a few LSB keeps
+10 nA and 200 uA well inside codes 0 to 1023.
 
 ## Blocks
 
@@ -59,7 +74,7 @@ pair and a low-voltage cascode mirror, because the plain follower's offset chang
 drifted the code slope by 0.67 % over 0 to 70 C against the 0.6 % of slope_drift (`doc/notes/refbuf_offset_drift.rst`).
 
 The converter's supply must be quiet while it converts. A 10 mV step of VDDA 5 us before the sampling edge
-shifts the code by +6.0 LSB at 10 nA and -1.1 LSB at 200 uA at tt, and by up to +8.1 LSB at ss
+shifts the code by +6.0 LSB at 10 nA at tt and by +8.0 LSB at ss, in the CI run of commit 030c508
 (supply_step_shift, a stretch row of 1 LSB that is not met, `doc/notes/supply_step_shift.rst`).
 
 ## State of the design
@@ -67,21 +82,21 @@ shifts the code by +6.0 LSB at 10 nA and -1.1 LSB at 200 uA at tt, and by up to 
 The whole circuit converts on transistors at tt, ss and ff with the SAR logic running in ngspice through d_cosim.
 The log core and the DDA input pairs are drawn in Magic Tcl, pass DRC and LVS in their own configurations
 (`signoff/logcore.toml`, `signoff/dda_pairs.toml`), and every bench of `signoff/burdenlog.toml` simulates their
-extracted netlists with the rest as schematic. The pairs' extraction is simulated with its parallel fingers
-merged into one device a side (`tools/merge_fingers.py`). That cut the fit bench at tt from over 5 minutes
-to 157 s of CPU and gave the same bandwidth and input capacitance within 0.03 % at ff. Two faults are planted: a dummy tie dropped in the log core's
-layout, which LVS catches, and a feedback string one unit short, which dda_gain_error catches.
+extracted netlists with the rest as schematic. The pairs' extraction is simulated with its parallel fingers merged
+into one device a side, and the log core's without its 32 dummies, whose three terminals all sit on VSS
+(`tools/merge_fingers.py`).
 
 A real-number SystemVerilog model (`rtl/burdenlog_model.sv`) runs the real SAR logic around the log core's
-Gummel-Poon law, the DDA's gain and offset, VREF = K VT, both DAC arrays as unit capacitors with their
-top-plate parasitics, and the comparator's offset. The model bench fits these parameters from block runs of the
-extracted core and the schematics at each corner, converts 1 uA in the model and on the transistors in the same
-run, and prints their distance (model_agreement). The SAR logic has a self-checking bench around the model
-(`tests/logic/sar_bench_tb.sv`) and goes through Yosys and the stock OpenROAD flow to sky130_fd_sc_hd by one
-script (`flow/run.sh`). Four faults are planted, each caught by its row: a dummy tie dropped in the log core's
-layout (LVS), a feedback string one unit short (dda_gain_error), the PTAT trim on the wrong segment
-(fit_current, the model's K falls from 10.36 to 10.30) and a trial window one cycle short in the logic
-(logic_bench).
+Gummel-Poon law, the DDA's gain and offset, VREF = K VT with K set by the TRIM_K word, the part's offset constant,
+both DAC arrays as unit capacitors with their top-plate parasitics, and the comparator's offset. The model bench
+fits these parameters from block runs of the extracted core and the schematics at each corner, converts 1 uA in the
+model and on the transistors in the same run, and prints their distance (model_agreement). The SAR logic has a
+self-checking bench around the model (`tests/logic/sar_bench_tb.sv`) and goes through Yosys and the stock OpenROAD
+flow to sky130_fd_sc_hd by one script (`flow/run.sh`). Five faults are planted, each a patch on a copy of the
+project (`tests/faults/`) and each caught by its row: a dummy tie dropped in the log core's layout (LVS), a
+feedback string one unit short (dda_gain_error), the gates of TRIM_K6 and TRIM_K5 swapped in ktrim, so that the
+default word selects a tap 2.6 % of K away (fit_current), a TRIM_K bit on the wrong tap (trim_monotonic), and a
+trial window one cycle short in the logic (logic_bench).
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the timing, the characteristics over the supply and
 temperature ranges and the main curves. Every row that is not met is listed in `signoff/pending`, which CI
@@ -90,39 +105,49 @@ prints.
 ## Results
 
 The figures below come from the schematic with the log core and the DDA pairs extracted, in the CI run of
-commit 099e6eb (`signoff run` on each configuration inside `.ci/run`), which gave the same figures as the run of
-commit b9733a1, where the circuits last changed. An accuracy figure is the worst of
-|fractional code - fit| + 0.5 LSB at its points, turned into percent of current, and every judged conversion
-follows a real conversion at the same current. A figure in bold is not met and is listed in `signoff/pending`.
-Rows that are stated at tt alone have no ss or ff figure.
+commit 030c508 (`signoff run` on each configuration inside `.ci/run` on a clean clone). An accuracy figure is the
+worst of |fractional code - fit| + 0.5 LSB at its points, turned into percent of current, and every judged
+conversion follows a real conversion at the same current. A figure in bold is not met and is listed in
+`signoff/pending`. Rows that are stated at tt alone have no ss or ff figure.
+
+The mismatch bench failed in that run on sample 1, whose trim search found no operating point at 70 C, so the
+rows of that bench were not judged. Their figures here are the worst of the other samples, read from the same
+run's logs, and `doc/notes/trim_points_false_op.rst` gives the cause.
 
 | Row | Bench | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|---|
-| function_typical, function | steps | at most 4 LSB | 0.06 | 0.06 | 1.06 | LSB |
-| accuracy_10n | accuracy_low | at most 6 % | 3.96 | 5.87 | 1.91 | % |
-| accuracy | accuracy | at most 3 % | 1.92 | 2.19 | 1.67 | % |
-| slope_drift | slope | at most 0.6 % | 0.023 | 0.032 | 0.075 | % |
+| function_typical, function | steps | at most 4 LSB | 0.05 | 0.05 | 1.05 | LSB |
+| accuracy_10n | accuracy_low | at most 6 % | 3.99 | 5.84 | 2.02 | % |
+| accuracy | accuracy | at most 3 % | 1.92 | 2.14 | 1.64 | % |
+| slope_drift | slope | at most 0.6 % | 0.018 | 0.022 | 0.065 | % |
 | bandwidth_10n (70 C) | bandwidth | at least 10 kHz | 23.9 | 22.3 | 25.6 | kHz |
-| supply_current | supply | at most 40 uA | 35.3 |  |  | uA |
-| mismatch_1u (worst of 30 samples) | mismatch | at most 8 % | 4.68 | | | % |
+| supply_current | supply | at most 40 uA | 35.7 |  |  | uA |
+| mismatch_1u (worst of 29 samples, not judged) | mismatch | at most 8 % | 2.91 | | | % |
 | dda_stability | dda_loop | at least 60 deg | 75.8 | 86.4 | 63.9 | deg |
-| refbuf_stability | refbuf_loop | at least 60 deg | 82.8 | 83.4 | 81.9 | deg |
-| ptat_startup | ptat_start | at most 50 us | 35.0 | 40.9 | 30.6 | us |
+| refbuf_stability | refbuf_loop | at least 60 deg | 83.2 | 83.9 | 82.4 | deg |
+| ptat_startup | ptat_start | at most 50 us | 37.2 | 44.9 | 30.3 | us |
 | logic_reset | sar_reset (RTL in Icarus) | 0 unknown outputs | 0 | | | |
-| accuracy_10n_stretch (stretch) | accuracy_low | at most 3 % | **3.96** | **5.87** | 1.91 | % |
-| fit_current | fit_check | at most 0.1 LSB | 0.0001 |  |  | LSB |
-| tracking_10n | tracking | at most 0.5 LSB | 0.14 | 0.20 | 0.27 | LSB |
-| supply_step_shift (stretch) | supply_step | at most 1 LSB | **6.0** | **8.1** | **4.3** | LSB |
+| accuracy_10n_stretch (stretch) | accuracy_low | at most 3 % | **3.99** | **5.84** | 2.02 | % |
+| fit_current | fit_check | at most 0.1 LSB | 0.0000 |  |  | LSB |
+| tracking_10n | accuracy_low | at most 0.5 LSB | 0.20 | 0.19 | 0.43 | LSB |
+| supply_step_shift (stretch) | supply_step | at most 1 LSB | **5.98** | **7.99** | **4.30** | LSB |
+| vref_supply_step (stretch) | vref_supply_step | at most 100 uV | **257** | **395** | **234** | uV |
 | dda_gain_error | dda_sweep | at most 0.1 % | 0.0036 | 0.0075 | 0.0124 | % |
 | dda_loop_gain | dda_loop | at least 80 dB | 93.4 | 95.7 | 88.0 | dB |
 | dda_loop_gain_ends | dda_sweep | at least 80 dB | 92.6 | 95.3 | 85.5 | dB |
 | input_capacitance (70 C) | bandwidth | at most 5.2 pF | 2.43 | 2.48 | 2.40 | pF |
-| cdac_settling | cdac_settle | at most 0.1 LSB | 0.045 | 0.046 | **3.23** | LSB |
-| cdac_settling_low_supply (1.62 V) | cdac_settle | at most 0.1 LSB | **7.40** | 0.046 | **8.13** | LSB |
-| mismatch_10n (worst of 30 samples) | mismatch_10n | at most 6 % | **20.9** | | | % |
-| mismatch_200u (worst of 30 samples) | mismatch_200u | at most 3 % | **20.0** | | | % |
-| dda_offset (sigma of 30 samples) | dda_offset | at most 0.39 mV | 0.385 | | | mV |
-| comparator_offset at 0.62 V and 1.02 V (sigma of 30 samples) | comparator_offset | at most 0.48 mV | 0.247, 0.246 | | | mV |
+| cdac_settling | cdac_settle | at most 0.1 LSB | 0.081 | 0.051 | **5.02** | LSB |
+| cdac_settling_low_supply (1.62 V) | cdac_settle | at most 0.1 LSB | **8.34** | 0.051 | **7.63** | LSB |
+| mismatch_10n (worst of 29 samples) | mismatch | at most 6 % | **11.1** | | | % |
+| mismatch_200u (worst of 29 samples) | mismatch | at most 3 % | **12.7** | | | % |
+| trimmed_10n (worst of 28 samples over 0, 27, 70 C, not judged) | mismatch | at most 6 % | 5.42 | | | % |
+| trimmed_1u (the same) | mismatch | at most 3 % | 1.10 | | | % |
+| trimmed_200u (the same) | mismatch | at most 3 % | 2.31 | | | % |
+| trim_agreement (worst of 29 samples, not judged) | mismatch | at most 0.5 LSB | 0.20 | | | LSB |
+| trim_step, trim_monotonic (smallest step) | ktrim_steps | at most 0.1 %, at least 0.02 % | 0.0801, 0.0798 | 0.0801, 0.0796 | 0.0824, 0.0794 | % |
+| trim_range | ktrim_steps | at least 4.7 % | 5.04 | 5.04 | 5.04 | % |
+| dda_offset (sigma of 30 samples) | dda_offset | at most 0.39 mV | 0.347 | | | mV |
+| comparator_offset at 0.62 V and 1.02 V (sigma of 30 samples) | comparator_offset | at most 0.48 mV | 0.246, 0.246 | | | mV |
 
 The drawn blocks' own configurations judge them alone, extracted:
 
@@ -137,7 +162,7 @@ The model and the logic are judged in the same configuration:
 
 | Row | Bench | Limit | tt | ss | ff | Unit |
 |---|---|---|---|---|---|---|
-| model_agreement (model against the extracted core at 1 uA) | model | at most 3 LSB | 0.195 | 0.188 | 0.045 | LSB |
+| model_agreement (model against the extracted core at 1 uA) | model | at most 3 LSB | 0.196 | 0.192 | 0.043 | LSB |
 | logic_bench | sar_bench (RTL and model in Icarus) | 0 failures | 0 | | | |
 | logic_route | sar_flow | 0 violations | 0 | | | |
 | logic_setup_slack (slow and fast corners) | sar_flow | at least 0 ns | 17.71 | | | ns |
@@ -171,10 +196,12 @@ Run the tests (unit tests of the measurement code, then `signoff run` on every c
 
     make test
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. On this machine (8 cores) the
-whole of `.ci/run` took 2082 s on a clean clone of commit 099e6eb with an empty HOME, most of it in the
-30-sample mismatch rows. It ended with SIGNOFF OPEN for burdenlog, every failure on the pending list, and
-SIGNOFF PASS for logcore and dda_pairs.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. CI stops at 120 minutes, and a CI
+machine may have only two cores, so the run must stay within 150 CPU-minutes (user + sys of `time bash .ci/run`).
+It does not yet. On this machine (8 cores) a clean clone of commit 030c508 with an empty HOME took 4212 s of wall
+time and 516 CPU-minutes, half of them in the 30-sample mismatch bench (`doc/notes/ci_time.rst`). It ended with
+SIGNOFF FAIL for burdenlog, because the mismatch bench failed on one sample in its trim search, and SIGNOFF PASS
+for logcore and dda_pairs. Both figures stand in `signoff/pending`.
 
 ## Layout of the project
 
