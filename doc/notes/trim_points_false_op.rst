@@ -28,6 +28,13 @@ On a copy of sample 15's deck (hand runs of ngspice on the run folder's files):
    ``op`` points within 0.002 LSB. 10 nA at 70 C moved by 0.10 LSB, and the fingerprint at 27 C after the last
    reset read 478.952 against 479.119, so the sweep leaves state behind that a reset does not clear.
 
-The fix is still open. A continuation from the 27 C solution, with the temperature restored explicitly before
-the closing fingerprint, is the next step, and the bench must then show that it reproduces the ``op`` points
-where those are sound.
+4. A single point at 70 C with IIN 0.1 % off: sample 15 at 1.001 uA gave 479.015 with VREF at 0.3063 V, where
+   1 uA gave 885.5 with VREF at 0.638 V (K of 21.6), and sample 1, whose solve at 1 uA failed in gmin and
+   source stepping, gave 476.66 at 1.001 uA and 476.46 at 0.999 uA.
+
+The fix is still open. The false solutions show themselves in VREF / VT, which is near 10.4 on the true one, so the
+next step is for the trim search to print VREF with each point, refuse a point whose ratio lies outside about 8 to
+13 or that printed nothing, and solve it again at 1.001 and then 0.999 times its current, correcting the code by
+the fit's slope times the logarithm of that factor (0.10 codes). A point that fails all three must still fail the
+sample. Each 0 C and 70 C point of the 30 samples must then be compared with its sweep from 27 C, and the bench
+should print its conversion figures even when the trim search fails, so that mismatch_1u is judged.
