@@ -27,6 +27,7 @@ xgain VDD 0 IB1 TAIL1 TAIL2 D1P D1N D2P D2N VA VR FB dda_gain
 compose currents values 10n 100n 1u 10u 100u 200u
 let codes = vector(6)
 let references = vector(6)
+let gaps = vector(6)
 let point = 0
 while point < length(currents)
   let current = currents[point]
@@ -41,6 +42,11 @@ while point < length(currents)
   let pair_uv = 1e6*(v(xptat.emit1) - v(xptat.rtop))
   let r1_mv = 1000*(v(xptat.rtop) - v(xptat.emit8))
   let buffer_uv = 1e6*(v(VREF) - v(VTRIM))
+  * Show the point settled: in DC the wells and their start-up gates sit at VDD and the kick at its emitter.
+  let gap_start = max(abs(v(VDD) - v(xrefbuf.start)), abs(v(VDD) - v(xvrbuf.start)))
+  let gap_well = max(abs(v(VDD) - v(xrefbuf.well)), abs(v(VDD) - v(xvrbuf.well)))
+  let gap_kick = abs(v(xptat.kick) - v(xptat.emit1))
+  let gaps[point] = 1000*max(gap_start, max(gap_well, gap_kick))
   let nd_mv = 1000*(v(xptat.ndrain1) - v(xptat.ndrain2))
   let pd_mv = 1000*(v(xptat.pdrain1) - v(xptat.pdrain2))
   echo "nodes nd_mv=$&nd_mv pd_mv=$&pd_mv ngate=$&v(xptat.ngate) pcasc=$&v(xptat.pcasc) pgate=$&v(xptat.pgate) ncasc=$&v(xptat.ncasc) emit1=$&v(xptat.emit1) kick=$&v(xptat.kick)"
@@ -55,6 +61,7 @@ let code_10n = codes[0]
 let code_200u = codes[5]
 let span_codes = codes[5] - codes[0]
 let vref_mv = 1000*references[2]
-print code_10n code_200u span_codes vref_mv
+let settle_gap_mv = vecmax(gaps)
+print code_10n code_200u span_codes vref_mv settle_gap_mv
 .endc
 .end

@@ -214,7 +214,7 @@ def budget_log(scale):
     return "\n".join(lines) + "\n"
 
 
-def write_runs(base, temperatures=(0, 27, 70), samples=30, garble=None):
+def write_runs(base, temperatures=(0, 27, 70), samples=30, garble=None, unsettled=None):
     for temp in temperatures:
         folder = base / "budget" / "spec" / "kbudget" / f"tt_temp_{temp:.1f}"
         folder.mkdir(parents=True)
@@ -225,7 +225,8 @@ def write_runs(base, temperatures=(0, 27, 70), samples=30, garble=None):
     for sample in range(1, samples + 1):
         folder = base / "spread" / "spec" / "transfer_op" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"vref_mv = {268 + (1 if sample % 2 else -1):.4f}\n")
+        gap = 250.0 if sample == unsettled else 0.2
+        (folder / "run.log").write_text(f"vref_mv = {268 + (1 if sample % 2 else -1):.4f}\nsettle_gap_mv = {gap}\n")
 
 
 def test_record_known_answer(tmp_path):
@@ -247,15 +248,17 @@ def test_record_known_answer(tmp_path):
     assert "core mirror diode device, 0.500 %" in (tmp_path / "doc" / "kbudget.rst").read_text()
 
 
-@pytest.mark.parametrize("case", ["temperature", "garbled", "samples"])
+@pytest.mark.parametrize("case", ["temperature", "garbled", "samples", "unsettled"])
 def test_record_incomplete_or_garbled_fails(tmp_path, case):
     print(f"refusing a record whose runs are incomplete or garbled: {case}")
     if case == "temperature":
         write_runs(tmp_path, temperatures=(0, 27))
     elif case == "garbled":
         write_runs(tmp_path, garble=70)
-    else:
+    elif case == "samples":
         write_runs(tmp_path, samples=29)
+    else:
+        write_runs(tmp_path, unsettled=15)
     (tmp_path / "doc").mkdir()
     with pytest.raises(ValueError):
         kbudget.write_record(tmp_path / "budget", tmp_path / "spread", doc=tmp_path / "doc")

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from tests.synthetic import ideal_run
-from tools import conversion, figures, trim
+from tools import conversion, figures, mismatch
 from tools.fit import Fit, measured_points, read, staleness, write
 
 
@@ -334,10 +334,10 @@ def test_mismatch_figure_at_the_range_ends(tmp_path):
         exact = fit.code(current) + 0.5 + 1.5
         folder = run_folder(tmp_path / name, [exact - 0.2, exact],
                             raw=[f"raw data=run_0 iin={current:g} conversion=1 previous=0"])
-        _, error = trim.conversion_error(folder, (folder / "run.log").read_text(), current, fit)
+        _, error = mismatch.conversion_error(folder, (folder / "run.log").read_text(), current, fit)
         assert error == pytest.approx(worst_pct(2.0, fit.slope), abs=1e-4)
     with pytest.raises(ValueError):
-        trim.conversion_error(folder, (folder / "run.log").read_text(), 1e-6, fit)
+        mismatch.conversion_error(folder, (folder / "run.log").read_text(), 1e-6, fit)
 
 
 def supply_folder(tmp_path, inputs, raw):

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools import revision
+from tools import model, revision
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "kbudget" / "harness.sp"
@@ -412,7 +412,7 @@ def group_shares(budget, device_shares):
 
 def run_ngspice(deck):
     folder = deck.parent
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(model.SPICEINIT)
     print(f"running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -502,12 +502,22 @@ def budget_figures(folder):
     return found
 
 
+# In DC the buffers' wells and start-up gates sit at VDD and the PTAT kick at its emitter.
+SETTLE_GAP_MV = 10.0
+
+
 def spread(folder, samples=SAMPLES):
     """Mean and sample sigma of VREF in mV over the mismatch run of transfer_op."""
     logs = sorted(Path(folder).glob("spec/transfer_op/tt_sample_*/run.log"))
     if len(logs) != samples:
         raise ValueError(f"{folder} holds {len(logs)} transfer_op samples at tt, not {samples}")
-    values = [read_figures(log.read_text(), ["vref_mv"])["vref_mv"] for log in logs]
+    values = []
+    for log in logs:
+        found = read_figures(log.read_text(), ["vref_mv", "settle_gap_mv"])
+        if found["settle_gap_mv"] > SETTLE_GAP_MV:
+            raise ValueError(f"{log}: a slow node of the reference path sits {found['settle_gap_mv']:.2f} mV from its "
+                             "settled value, so the operating point is not settled")
+        values.append(found["vref_mv"])
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return mean, sigma

@@ -205,15 +205,23 @@ def compose(template, folder, name, includes, substitutions=()):
     return path
 
 
-def run_ngspice(deck):
-    """Run one deck in its folder; any ngspice error fails the run."""
+# One thread, and an operating point that falls back to a transient runs it for 1 ms, long enough for the
+# reference path's start-up to end, where ngspice's own 10 us leaves it charging.
+SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\noptran 1 1 1 1u 1m 0\n"
+
+
+def run_ngspice(deck, allow_errors=False):
+    """Run one deck in its folder; any ngspice error fails the run unless the caller judges the log itself."""
     folder = deck.parent
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"running {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    # keep ngspice's messages in order with the deck's own lines, which a caller may read point by point
+    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = result.stdout
     (folder / f"{deck.stem}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
+    failed = result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE)
+    if failed and not allow_errors:
         raise RuntimeError(f"{deck.name} failed, see {folder / (deck.stem + '.log')}")
     return log
 
