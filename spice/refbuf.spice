@@ -56,11 +56,27 @@ xcw6 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 * With the filter and a diode from VDD alone, the well still charged for about 1 ms after a supply ramp,
 * VPTAT followed its slope, and ptat_start took 44 to 51 us at ss. The switch holds WELL on VDD until about
 * 30 us (ff) to 100 us (ss) after a fast ramp, and its pull-up draws nothing once START sits at VDD.
-* A regular-threshold switch leaks little at VSG = 0 and still charges the well within 10 us of a 1 us ramp.
+* A regular-threshold switch leaks little at VSG = 0, and with START at VSS it brings a well left 0.1 to 0.45 V
+* low to within 10 mV of VDD in 1.5 to 3 us.
 xwellstart WELL START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * An eighth of a master unit's W/L, charging 1.8 pF, sets the delay.
 xstartpull START PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcstart START VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* re-arm on every supply recovery
+* A dip leaves START near the dipped supply and WELL about 0.45 V above it, and the switch with its gate at
+* 1.0 V barely conducts once VDD returns. REARM discharges START on a supply rise of more than about 0.5 V
+* within 10 us, and whenever VDD stands 0.3 V (ff, 70 C) or more above WELL, so the switch recharges the well.
+* The plate lifts REARM by 97 to 99 % of a rise and holds it above 0.3 V for 20 to 40 us against the sink.
+xcrearm VDD REARM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* A 1/114 copy of the bias, about 9 nA, stands against the 0.5 uA of a 1 V/us edge.
+* On a falling edge it conducts backwards and holds REARM above -0.33 V.
+xrearmsink REARM IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Slower returns leave the well as low as fast ones, so a narrow pfet gated by WELL also lifts REARM.
+* At l=4 it leaks about 1 % of the sink's current at ff, 70 C, and trips there near VSG = 0.3 V.
+xwellsense REARM WELL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Low threshold, since REARM reaches only 0.6 V when an ss supply returns from 1.0 V to 1.62 V.
+xrearm START REARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pair cascodes, gates at VSS
 * They hold both pair drains near 0.6 to 0.8 V whatever VOUT is, so the pair sees no drain difference.

@@ -50,7 +50,7 @@ GROUPS = [
     ("refbuf_mirror", "refbuf mirror", "refbuf", r"xn[lo]"),
     ("refbuf_mirror_cascodes", "refbuf mirror cascodes", "refbuf", r"xnc(in|out)"),
     ("refbuf_bias", "refbuf bias", "refbuf", r"xn[bm]|xp[bt]|xrcas"),
-    ("refbuf_well", "refbuf well supply", "refbuf", r"xrwell\d+|xwellstart|xstartpull"),
+    ("refbuf_well", "refbuf well supply", "refbuf", r"xrwell\d+|xwell(start|sense)|xstartpull|xrearm\w*"),
 ]
 GROUP_NAMES = {key: name for key, name, _, _ in GROUPS}  # a group may span cells, so it is listed once
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
