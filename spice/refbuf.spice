@@ -55,9 +55,9 @@ xcw6 WELL VSS sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 * well start-up switch, on until the bias has charged its gate
 * With the filter and a diode from VDD alone, the well still charged for about 1 ms after a supply ramp,
 * VPTAT followed its slope, and ptat_start took 44 to 51 us at ss. The switch holds WELL on VDD until about
-* 30 us (ff) to 100 us (ss) after a fast ramp, and its pull-up draws nothing once START sits at VDD.
+* 80 us (ff) to 190 us (ss) after a fast ramp, and its pull-up draws nothing once START sits at VDD.
 * A regular-threshold switch leaks little at VSG = 0, and with START at VSS it brings a well left 0.1 to 0.45 V
-* low to within 10 mV of VDD in 1.5 to 3 us.
+* low to within 10 mV of VDD in 1.4 to 3 us.
 xwellstart WELL START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * An eighth of a master unit's W/L, charging 1.8 pF, sets the delay.
 xstartpull START PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
