@@ -345,6 +345,13 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - 44.9
      - us
      - extracted core
+   * - Reference recovery after a supply dip
+     - to 0.1 %, after 50 us at 1.0 V or 2 us at 0.9 V
+     - 30.3
+     - 46.5
+     - 70.3
+     - us
+     - schematic, signoff sim vref_dip_recovery at commit bd28d91
    * - DNL
      - worst of 30 DAC mismatch samples
      -
