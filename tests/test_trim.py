@@ -242,3 +242,11 @@ def test_trimmed_codes_take_conversions_first():
     assert found[70.0, 10e-9] == 12.5
     assert found[70.0, 1e-6] == pytest.approx(101.0)
     assert found[0.0, 200e-6] == pytest.approx(99.75)
+
+
+def test_tight_tolerance_at_10n_and_at_70_c():
+    print("10 nA and every 70 C point keep the harness's tolerance, 200 uA at 0 and 27 C takes the looser one")
+    assert trim.deck_for(70.0, 200e-6) == ("conversion.sp", 1)
+    assert trim.deck_for(27.0, 200e-6) == ("conversion_loose.sp", 1)
+    assert trim.deck_for(0.0, 200e-6) == ("conversion_loose.sp", 1)
+    assert trim.deck_for(70.0, 10e-9) == trim.deck_for(0.0, 10e-9) == ("conversion_low.sp", 2)

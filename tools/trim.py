@@ -242,17 +242,28 @@ def solve_points(folder, decks, name, wanted, supply, slope, log=print):
 
 # conversions of the trimmed sample
 
+def deck_for(temp, current):
+    """The conversion deck for one point, and its judged conversion.
+
+    10 nA and every point at 70 C keep the harness's tolerance, which the looser one missed by 0.55 to 1 LSB there.
+    """
+    if current < 100e-9:
+        return "conversion_low.sp", 2
+    return ("conversion.sp" if temp > 50 else "conversion_loose.sp"), 1
+
+
 def converted(folder, decks, word, fit, supply):
     """Fractional codes of the judged conversions at each temperature, at the given word."""
     results = {}
     for temp, currents in CONVERTED.items():
         for current in currents:
             name = f"conversion_{temp:g}c_{current:g}a".replace("-", "").replace(".", "p")
-            template, judged = ("conversion_low.sp", 2) if current < 100e-9 else ("conversion.sp", 1)
+            template, judged = deck_for(temp, current)
             text = (DECKS / template).read_text()
             (source,) = re.findall(r"^iin 0 iin dc \S+$", text, re.MULTILINE)
             (raw,) = re.findall(r'^echo "raw data=conversion .*"$', text, re.MULTILINE)
-            body = [(source, f"iin 0 iin dc {current:g}"), ("option temp = 27", f"option temp = {temp:g}"),
+            (setting,) = re.findall(r"^option temp = \S+$", text, re.MULTILINE)
+            body = [(source, f"iin 0 iin dc {current:g}"), (setting, f"option temp = {temp:g}"),
                     ("* trim word\n", "* trim word\n" + "\n".join(word_lines(word, supply)) + "\n"),
                     ("wrdata conversion", f"wrdata {name}"),
                     (raw, f'echo "raw data={name} iin={current:g} conversion={judged} previous={judged - 1}"')]
