@@ -244,9 +244,27 @@ def test_trimmed_codes_take_conversions_first():
     assert found[0.0, 200e-6] == pytest.approx(99.75)
 
 
-def test_tight_tolerance_at_10n_and_at_70_c():
-    print("10 nA and every 70 C point keep the harness's tolerance, 200 uA at 0 and 27 C takes the looser one")
-    assert trim.deck_for(70.0, 200e-6) == ("conversion.sp", 1)
-    assert trim.deck_for(27.0, 200e-6) == ("conversion_loose.sp", 1)
-    assert trim.deck_for(0.0, 200e-6) == ("conversion_loose.sp", 1)
-    assert trim.deck_for(70.0, 10e-9) == trim.deck_for(0.0, 10e-9) == ("conversion_low.sp", 2)
+def deck_after(temp, current, word=77):
+    text = (trim.DECKS / "conversion.sp").read_text()
+    for old, new in trim.conversion_body(text, "run", temp, current, word, 1.8):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return text
+
+
+def test_tight_tolerance_at_70_c_only():
+    print("70 C keeps the harness's tolerance, 0 and 27 C take the looser one at both currents")
+    hot, cold = deck_after(70.0, 200e-6), deck_after(0.0, 10e-9)
+    assert "reltol" not in hot and "tran 20n 100.2u\n" in hot and "option temp = 70\n" in hot
+    assert ".options reltol=1e-3" in cold and "tran 20n 150.2u 0 100n" in cold and "option temp = 0\n" in cold
+    assert "iin 0 iin dc 1e-08\n" in cold and "iin 0 iin dc 0.0002\n" in hot
+
+
+def test_judged_conversion_and_word():
+    print("10 nA judges its third conversion and word 77 sets bits 6, 3, 2 and 0")
+    text = deck_after(27.0, 10e-9)
+    assert 'echo "raw data=run iin=1e-08 conversion=2 previous=1"' in text and "wrdata run v(done)" in text
+    levels = {int(line.split()[1][-1]): float(line.split()[-1]) for line in text.split("\n")
+              if line.startswith("alter vtrim_k")}
+    assert levels == {6: 1.8, 5: 0.0, 4: 0.0, 3: 1.8, 2: 1.8, 1: 0.0, 0: 1.8}
+    assert 'raw data=run iin=0.0002 conversion=1 previous=0' in deck_after(70.0, 200e-6)

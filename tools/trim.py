@@ -242,32 +242,37 @@ def solve_points(folder, decks, name, wanted, supply, slope, log=print):
 
 # conversions of the trimmed sample
 
-def deck_for(temp, current):
-    """The conversion deck for one point, and its judged conversion.
+def conversion_body(text, name, temp, current, word, supply):
+    """Substitutions that set the conversion deck's current, temperature, word, tolerance and judged conversion.
 
-    10 nA and every point at 70 C keep the harness's tolerance, which the looser one missed by 0.55 to 1 LSB there.
+    At 0 and 27 C a relative tolerance of 1e-3 and a largest step of 100 ns moved 10 nA and 200 uA by under
+    0.02 LSB and save about 40 % of the CPU time. At 70 C they moved 200 uA by 0.57 LSB and 10 nA by 1.04 LSB,
+    so 70 C keeps the harness's tolerance. 10 nA judges its third conversion, because the first one after the
+    operating point misses the tracking kick.
     """
-    if current < 100e-9:
-        return "conversion_low.sp", 2
-    return ("conversion.sp" if temp > 50 else "conversion_loose.sp"), 1
+    judged = 2 if current < 100e-9 else 1
+    tran = f"tran 20n {50 * (judged + 1) + 0.2:g}u" + ("" if temp > 50 else " 0 100n")
+    options = "" if temp > 50 else ".options reltol=1e-3\n"
+    (source,) = re.findall(r"^iin 0 iin dc \S+$", text, re.MULTILINE)
+    (setting,) = re.findall(r"^option temp = \S+$", text, re.MULTILINE)
+    (analysis,) = re.findall(r"^tran .*$", text, re.MULTILINE)
+    (raw,) = re.findall(r'^echo "raw data=conversion .*"$', text, re.MULTILINE)
+    return [(source, f"iin 0 iin dc {current:g}\n{options}".rstrip("\n")),
+            (setting, f"option temp = {temp:g}"),
+            ("* trim word\n", "* trim word\n" + "\n".join(word_lines(word, supply)) + "\n"),
+            (analysis, tran), ("wrdata conversion", f"wrdata {name}"),
+            (raw, f'echo "raw data={name} iin={current:g} conversion={judged} previous={judged - 1}"')]
 
 
 def converted(folder, decks, word, fit, supply):
     """Fractional codes of the judged conversions at each temperature, at the given word."""
+    template = DECKS / "conversion.sp"
     results = {}
     for temp, currents in CONVERTED.items():
         for current in currents:
             name = f"conversion_{temp:g}c_{current:g}a".replace("-", "").replace(".", "p")
-            template, judged = deck_for(temp, current)
-            text = (DECKS / template).read_text()
-            (source,) = re.findall(r"^iin 0 iin dc \S+$", text, re.MULTILINE)
-            (raw,) = re.findall(r'^echo "raw data=conversion .*"$', text, re.MULTILINE)
-            (setting,) = re.findall(r"^option temp = \S+$", text, re.MULTILINE)
-            body = [(source, f"iin 0 iin dc {current:g}"), (setting, f"option temp = {temp:g}"),
-                    ("* trim word\n", "* trim word\n" + "\n".join(word_lines(word, supply)) + "\n"),
-                    ("wrdata conversion", f"wrdata {name}"),
-                    (raw, f'echo "raw data={name} iin={current:g} conversion={judged} previous={judged - 1}"')]
-            log = model.run_ngspice(model.compose(DECKS / template, folder, name, decks, body))
+            body = conversion_body(template.read_text(), name, temp, current, word, supply)
+            log = model.run_ngspice(model.compose(template, folder, name, decks, body))
             temps = {float(match[1]) for match in TEMP_LINE.finditer(log)}
             if temps != {temp}:
                 raise ValueError(f"{name} ran at {sorted(temps)} C instead of {temp:g} C")

@@ -38,3 +38,37 @@ next step is for the trim search to print VREF with each point, refuse a point w
 the fit's slope times the logarithm of that factor (0.10 codes). A point that fails all three must still fail the
 sample. Each 0 C and 70 C point of the 30 samples must then be compared with its sweep from 27 C, and the bench
 should print its conversion figures even when the trim search fails, so that mismatch_1u is judged.
+
+What the points were
+--------------------
+
+A later reading of sample 15's log showed that the false points were not a false DC solution but ngspice's
+transient fallback. After Newton, gmin stepping and source stepping fail, ngspice runs a transient of 10 us from
+zero and reports its last state as the operating point. At 70 C, 1 uA that state still had VPTAT at 0.626 V
+against 0.307 V, VREF / VT at 21.6, refbuf's well start-up gates and wells charging and the DDA mid-slew. The
+sign-off's runs and the command benches now lengthen that fallback to 1 ms (``optran 1 1 1 1u 1m 0`` in their
+.spiceinit), which is long enough for the reference path's start-up to end.
+
+Fix
+---
+
+The trim search now lives in its own bench, trim, so a sample whose search fails loses only the trim rows, and
+the mismatch bench converts 10 nA, 1 uA and 200 uA before trim on every sample. Each operating point of the search
+prints the slow nodes of the reference path, and ``tools/trim.py`` refuses a point unless all of these hold:
+
+- VREF / VT lies between 8 and 13 (10.4 on the true solution),
+- both buffers' well start-up gates and wells sit within 10 mV of VDDA, as they do in DC,
+- the PTAT kick sits within 10 mV of its emitter,
+- VTRIM sits on its tap, between 0.01 % above and 0.12 % below VPTAT,
+- the amplifier's gain (VA - VR) / (IN - REF) lies between 1.7 and 2.3,
+- the log names the temperature that was asked for, and ngspice reported no failed solve inside the point.
+
+A refused point is solved again in a run of its own at 1.001 and then at 0.999 times its current, and its code
+is moved back by the fit's slope times the logarithm of that factor (0.1 codes). A point refused at all three
+currents fails the sample. The unit tests feed the tool sample 15's unsettled state and a point that printed no
+values, and check that each is refused with its reason.
+
+In a ``signoff sim`` run of the trim bench on samples 1 and 2 at tt (schematic with the extracted log core and
+pairs), sample 1 chose word 77, and its point at 70 C, 1 uA, word 77 failed at its own current (the 1 ms fallback
+stopped with a time step too small at a log core pnp) and at 1.001 times it, and settled at 0.999 times it. Sample
+2 needed no retry.
