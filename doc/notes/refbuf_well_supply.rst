@@ -198,17 +198,17 @@ The converter
 
 supply_step at tt gave +6.01 LSB at 10 nA and -1.11 LSB at 200 uA before the change and +5.98 and -1.20 LSB after it
 (``/work/runs/refbuf/supply_step_before_tt`` and ``supply_step_after_tt``, schematic with the extracted log core and
-pairs, about 209 s of CPU each). The refbuf path was never a large part of these figures. A copy of the bench that
-also writes VREF, VPTAT, VA and VR (``/work/runs/refbuf/diag_supply_step_before_tt`` and ``_after_tt``) shows that
-VA - VR at the sampling edge moves by +3.09 mV at 10 nA and -0.56 mV at 200 uA, which is the whole shift. The 200 uA
-figure comes from the step back down, 150 us later, hence its sign. A fractional code is read from the residue at
-the end of the conversion, about 35 us after the step, where the old VREF kick had fallen to 10 uV, and with the
-filtered well it is 30 uV. The difference of 0.1 LSB at 200 uA is of the order of the transient's tolerance
-(reltol=1e-4 of a VA near 0.88 V is 88 uV). A step 20 us after the sampling edge, among the trials, shifted the
-codes by +0.27 and +0.25 LSB before and by +0.17 and +0.16 LSB after
-(``/work/runs/refbuf/diag_supply_trials_before_tt`` and ``_after_tt``).
+pairs, about 209 s of CPU each on an eight-core machine whose processor was not recorded). The refbuf path was never
+a large part of these figures. A copy of the bench that also writes VREF, VPTAT, VA and VR
+(``/work/runs/refbuf/diag_supply_step_before_tt`` and ``_after_tt``) shows that VA - VR at the sampling edge moves
+by +3.09 mV at 10 nA and -0.56 mV at 200 uA, which is the whole shift. The 200 uA figure comes from the step back
+down, 150 us later, hence its sign. A fractional code is read from the residue at the end of the conversion, about
+35 us after the step, where the old VREF kick had fallen to 10 uV, and with the filtered well it is 30 uV. The
+difference of 0.1 LSB at 200 uA is of the order of the transient's tolerance (reltol=1e-4 of a VA near 0.88 V is
+88 uV). A step 20 us after the sampling edge, among the trials, shifted the codes by +0.27 and +0.25 LSB before
+and by +0.17 and +0.16 LSB after (``/work/runs/refbuf/diag_supply_trials_before_tt`` and ``_after_tt``).
 
-vref_supply_step takes 3 to 4 s of CPU a corner.
+vref_supply_step takes 3 to 4 s of CPU a corner (the same machine, processor not recorded).
 
 With the trim string and the two-unit mirror
 --------------------------------------------
