@@ -21,14 +21,22 @@ cin iin 0 2p
 iref 0 iref 1.4u
 cref iref 0 1p
 
-* clock and reset with real edges
-vclk clk_source 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_source clk 50
+* logic clock, 1 MHz with rising edges from 0.5 us
+* Each edge reaches the logic 5.5 ns after the oscillator's, where a 5 ns analog edge would cross the input
+* bridge's threshold and pass its 2 ns delay. The clock stays digital because an analog one costs the
+* transient time points while nothing else moves.
+vclock clock_control 0 1
+aclock clock_control clock_early logic_clock
+.model logic_clock d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0)
+aclockdelay clock_early clk_d clock_delay
+.model clock_delay d_buffer(rise_delay=5.5n fall_delay=5.5n)
+
+* reset with a real edge
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd})
 rrst rst_source rst 50
 
 * SAR logic in d_cosim
-aread [rst comp clk] [rst_d comp_d clk_d] read_bridge
+aread [rst comp] [rst_d comp_d] read_bridge
 .model read_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=2n fall_delay=2n
 asar [rst_d comp_d clk_d] [done_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d precharge_d strobe_d sample_top_d sample_d] sar_logic
