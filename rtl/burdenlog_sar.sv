@@ -20,8 +20,7 @@ module burdenlog_sar (
     logic [5:0] count;
     logic [9:0] trial;
     logic [3:0] bit_index;
-    logic       bottom_release;
-    logic       primed;
+    logic       started;
     logic [1:0] phase;
 
     // count cycles of one conversion
@@ -35,25 +34,36 @@ module burdenlog_sar (
         end
     end
 
+    // mark the cycles after the first clock edge out of reset
+    // Every flop resets to 0, so the outputs are low in reset and from power-up, as the bridges start in
+    // ngspice's operating point and after its reset, and as Verilator starts before the reset is applied at
+    // the first clock edge. The first cycle then precharges the arrays and takes the top plates, which float
+    // in reset, to VMID, so the first conversion tracks from the same plate levels as every later one.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            started <= 1'b0;
+        end else begin
+            started <= 1'b1;
+        end
+    end
+
     // open the top plates at the start of cycle 16
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample_top <= 1'b1;
+            sample_top <= 1'b0;
         end else begin
             sample_top <= (count == LAST) || (count < TRACK - 6'd1);
         end
     end
 
-    // release the bottom plates half a cycle after the top plates
+    // track from the middle of cycle 49 to the middle of cycle 16, half a cycle after the top plates open
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bottom_release <= 1'b0;
+            sample <= 1'b0;
         end else begin
-            bottom_release <= (count >= TRACK) && (count < LAST);
+            sample <= started && ((count < TRACK) || (count == LAST));
         end
     end
-
-    assign sample = !bottom_release;
 
     // track the cycle within each three-cycle trial
     always_ff @(posedge clk or negedge rst_n) begin
@@ -70,7 +80,7 @@ module burdenlog_sar (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             trial     <= 10'd0;
-            bit_index <= 4'd9;
+            bit_index <= 4'd0;
             strobe    <= 1'b0;
             code      <= 10'd0;
             done      <= 1'b0;
@@ -104,23 +114,13 @@ module burdenlog_sar (
 
     // precharge the arrays in the half cycle before tracking
     // The result is already loaded, so the plates leave the code pattern for levels near VA and VR and
-    // the tracking phase draws little charge from the amplifier and the VR follower.
-    assign precharge = bottom_release && (count == LAST);
-
-    // mark the first precharge after reset
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            primed <= 1'b0;
-        end else if (count == LAST - 6'd1) begin
-            primed <= 1'b1;
-        end
-    end
+    // the tracking phase draws little charge from the amplifier and the VR follower. The first cycle out of
+    // reset, the only one that holds the bottom plates before cycle 16, precharges as well.
+    assign precharge = started && !sample && ((count == LAST) || (count < TRACK));
 
     // hold the trial on the bottom plates until the precharge
     // DP keeps the precharge pattern through tracking and moves only at the sampling edge, where the DAC's
     // break-before-make covers it. A DP edge together with the SAMPLE edge let the trial gates glitch.
-    // DP stays low from reset to the first precharge, as the bridges start, because d_cosim after an ngspice
-    // reset drives only the outputs that change.
-    assign dp = (bottom_release && !precharge) ? trial : primed ? 10'h3ff : 10'd0;
+    assign dp = !started ? 10'd0 : (!sample && !precharge) ? trial : 10'h3ff;
 
 endmodule

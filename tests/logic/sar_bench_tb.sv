@@ -290,9 +290,9 @@ module sar_bench_tb;
         release dut.comp;
     endtask
 
-    // compare the logic's outputs with their reset values
+    // compare the logic's outputs with their reset values, every one low
     task automatic check_reset_values(input string when);
-        if (dut.code !== 10'd0 || dut.done !== 1'b0 || dut.sample !== 1'b1 || dut.sample_top !== 1'b1
+        if (dut.code !== 10'd0 || dut.done !== 1'b0 || dut.sample !== 1'b0 || dut.sample_top !== 1'b0
             || dut.strobe !== 1'b0 || dut.precharge !== 1'b0 || dut.dp !== 10'd0)
             fail($sformatf("reset %s: code %0d done %b sample %b sample_top %b strobe %b precharge %b dp %b",
                            when, dut.code, dut.done, dut.sample, dut.sample_top, dut.strobe, dut.precharge,

@@ -42,7 +42,7 @@ module sar_timing_tb;
     always @(negedge sample) if (rst_n) $display("dp9_rise %0.1f", $realtime);
     genvar b;
     for (b = 0; b < 9; b = b + 1) begin : bits
-        always @(posedge dp[b]) if (!sample) $display("dp%0d_rise %0.1f", b, $realtime);
+        always @(posedge dp[b]) if (!sample && !precharge) $display("dp%0d_rise %0.1f", b, $realtime);
     end
     always @(posedge done) begin
         $display("done_rise %0.1f", $realtime);
