@@ -2,24 +2,24 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter.inc
 
-* 10 nA for four conversions, then 200 uA right after the fourth samples
-iin 0 iin pwl(0 10n 167.5u 10n 168.5u 200u)
+* 10 nA for three conversions, then 200 uA right after the third samples
+iin 0 iin pwl(0 10n 117.5u 10n 118.5u 200u)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* step VDDA up 5 us before the fourth conversion samples, and down 5 us before the seventh
-alter @vsupplystep[pwl] = [ 0 0 162u 0 162.1u 10m 312u 10m 312.1u 0 ]
+* step VDDA up 5 us before the third conversion samples, and down 5 us before the sixth
+alter @vsupplystep[pwl] = [ 0 0 112u 0 112.1u 10m 262u 10m 262.1u 0 ]
 
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.topp) v(xdut.topn)
-tran 20n 350.2u
+tran 20n 300.2u
 wrdata supply_step v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(code1) v(code0) v(xdut.topp) v(xdut.topn)
+echo "raw data=supply_step iin=1e-08 conversion=1 previous=0"
 echo "raw data=supply_step iin=1e-08 conversion=2 previous=1"
-echo "raw data=supply_step iin=1e-08 conversion=3 previous=2"
+echo "raw data=supply_step iin=0.0002 conversion=4 previous=3"
 echo "raw data=supply_step iin=0.0002 conversion=5 previous=4"
-echo "raw data=supply_step iin=0.0002 conversion=6 previous=5"
 .endc
 .end

@@ -296,15 +296,15 @@ def model_points(text, expected):
 
 
 def transistor_conversion(folder, header, netlist):
-    """The third conversion at 1 uA on the transistors, checked against the second."""
+    """The second conversion at 1 uA on the transistors, checked against the first."""
     includes = [header, netlist, top_level(folder), converter_harness(folder)]
     run_ngspice(compose(DECKS / "conversion.sp", folder, "conversion", includes))
     waves = conversion.read_waveforms(Path(folder) / "conversion")
     edges = conversion.done_edges(waves)
-    if len(edges) < 3:
-        raise ValueError(f"the transistor run holds {len(edges)} whole conversions, not 3")
-    previous, result = conversion.conversion_at(waves, edges[1]), conversion.conversion_at(waves, edges[2])
-    point = {"data": "conversion", "conversion": 2, "previous": 1}
+    if len(edges) < 2:
+        raise ValueError(f"the transistor run holds {len(edges)} whole conversions, not 2")
+    previous, result = conversion.conversion_at(waves, edges[0]), conversion.conversion_at(waves, edges[1])
+    point = {"data": "conversion", "conversion": 1, "previous": 0}
     conversion.check_predecessor(point, previous, result)
     return result
 
