@@ -42,8 +42,22 @@ asar [rst_d comp_d clk_d] [done_d code9_d code8_d code7_d code6_d code5_d code4_
 + dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d precharge_d strobe_d sample_top_d sample_d] sar_logic
 .model sar_logic d_cosim simulation="$ROOT/build/sar/burdenlog_sar_cosim.so"
 
+* arrays tracking from the operating point until the logic tracks
+* Every logic output is low in reset, as the bridges start, which would leave the top plates floating and the
+* P array on VSS in the operating point. The first tracking phase would then pull VA far from its settled
+* value, and the first conversion at 10 nA would read several LSB high. SAMPLE and SAMPLE_TOP are therefore
+* held high from the operating point to 1.25 us after reset, past the logic's first falling clock edge, so the
+* first conversion tracks from a settled array as every later one tracks from a precharged one.
+ahold [rst] [awake_d] hold_bridge
+.model hold_bridge adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1.25u fall_delay=2n
+aholdhigh awake_d hold_d hold_inverter
+.model hold_inverter d_inverter(rise_delay=1p fall_delay=1p)
+aholdsample [sample_d hold_d] sample_held_d hold_or
+aholdtop [sample_top_d hold_d] sample_top_held_d hold_or
+.model hold_or d_or(rise_delay=1p fall_delay=1p)
+
 * logic outputs into the IP's input inverters
-adrive [sample_d sample_top_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d]
+adrive [sample_held_d sample_top_held_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d]
 + [sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0] drive_bridge
 .model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 

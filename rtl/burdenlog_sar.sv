@@ -20,7 +20,6 @@ module burdenlog_sar (
     logic [5:0] count;
     logic [9:0] trial;
     logic [3:0] bit_index;
-    logic       started;
     logic [1:0] phase;
 
     // count cycles of one conversion
@@ -34,20 +33,10 @@ module burdenlog_sar (
         end
     end
 
-    // mark the cycles after the first clock edge out of reset
-    // Every flop resets to 0, so the outputs are low in reset and from power-up, as the bridges start in
-    // ngspice's operating point and after its reset, and as Verilator starts before the reset is applied at
-    // the first clock edge. The first cycle then precharges the arrays and takes the top plates, which float
-    // in reset, to VMID, so the first conversion tracks from the same plate levels as every later one.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            started <= 1'b0;
-        end else begin
-            started <= 1'b1;
-        end
-    end
-
     // open the top plates at the start of cycle 16
+    // Every flop resets to 0, so every output is low in reset. The bridges start low in ngspice's operating
+    // point and after its reset, and Verilator starts its flops at 0 before the reset reaches them at the
+    // first clock edge, so the logic and the bridges agree from the start.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample_top <= 1'b0;
@@ -61,7 +50,7 @@ module burdenlog_sar (
         if (!rst_n) begin
             sample <= 1'b0;
         end else begin
-            sample <= started && ((count < TRACK) || (count == LAST));
+            sample <= (count < TRACK) || (count == LAST);
         end
     end
 
@@ -114,13 +103,13 @@ module burdenlog_sar (
 
     // precharge the arrays in the half cycle before tracking
     // The result is already loaded, so the plates leave the code pattern for levels near VA and VR and
-    // the tracking phase draws little charge from the amplifier and the VR follower. The first cycle out of
-    // reset, the only one that holds the bottom plates before cycle 16, precharges as well.
-    assign precharge = started && !sample && ((count == LAST) || (count < TRACK));
+    // the tracking phase draws little charge from the amplifier and the VR follower.
+    assign precharge = !sample && (count == LAST);
 
     // hold the trial on the bottom plates until the precharge
     // DP keeps the precharge pattern through tracking and moves only at the sampling edge, where the DAC's
     // break-before-make covers it. A DP edge together with the SAMPLE edge let the trial gates glitch.
-    assign dp = !started ? 10'd0 : (!sample && !precharge) ? trial : 10'h3ff;
+    // In reset DP is the cleared trial.
+    assign dp = (!sample && !precharge) ? trial : 10'h3ff;
 
 endmodule
