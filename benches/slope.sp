@@ -19,7 +19,7 @@ while place < length(temperatures)
   * conversion.
   reset
   option temp = $&temperature
-  tran 20n 150.2u
+  tran 20n 200.2u
   wrdata slope_$&place v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3)
   + v(code2) v(code1) v(code0) v(xdut.topp) v(xdut.topn)
   echo "raw data=slope_$&place iin=1e-07 conversion=1 previous=0 temp=$&temperature"
