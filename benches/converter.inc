@@ -57,8 +57,8 @@ aholdtop [sample_top_d hold_d] sample_top_held_d hold_or
 .model hold_or d_or(rise_delay=1p fall_delay=1p)
 
 * logic outputs into the IP's input inverters
-adrive [sample_held_d sample_top_held_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d]
-+ [sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0] drive_bridge
+adrive [sample_held_d sample_top_held_d precharge_d strobe_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d
++ dp0_d] [sample sample_top precharge strobe dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0] drive_bridge
 .model drive_bridge dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * result probes

@@ -10,3 +10,8 @@ high from reset onward is never driven.
 DP now stays low from reset until the first precharge, as it did before the precharge was added, and the slope
 bench again reads a dead first conversion after each reset and real conversions after it (hand run at tt,
 27 and 70 C).
+
+Every flop of the logic now resets to 0, so every output is low in reset, as the bridges start after a reset,
+and no output is left undriven. The slope bench reads a real first conversion in every transient and judges the
+second at each current, with the same codes as before within 0.027 LSB (signoff sim slope at tt, ss and ff,
+commits 6111e4b and b5c5621).
