@@ -98,8 +98,8 @@ Second conversion judged
 The first conversion after the operating point read 8.5 LSB high at 10 nA (tt), so the 10 nA decks judged the
 third conversion. The harness now holds the arrays tracking from the operating point until the logic tracks, and
 the logic resets every flop to 0 (commits dff9fc9 to b5c5621). The first conversion then samples a settled input,
-and the second one reads as every later one does. First Conversion After the Operating Point has the cause and the
-attempts, and DAC Bits Undriven After a Simulator Reset the reset.
+and the second one reads as every later one does. The note "First conversion after the operating point" has the
+cause and the attempts, and "DAC bits undriven after a simulator reset" the reset.
 
 accuracy_low, supply_step, slope and the model's 1 uA conversion now judge the second conversion of a run after
 the first, which the predecessor rule still checks, and their transients are one conversion shorter: 150 us in
