@@ -33,6 +33,11 @@ edges had reached the logic 5.5 to 7.0 ns after the pulse started, as the time s
 now moves at the same clock edge as before, up to 1.5 ns earlier, with the same values in the same order (event
 dumps of the first 60 us at 10 nA, tt). A digital clock adds no time points while nothing else moves.
 
+ngspice 45 has no digital pulse source, and its oscillator ignores its own rise and fall delays, hence the buffer.
+A source that reads the same edges from a file gave 22,657 iterations and 6,355 accepted time points over those
+60 us, against 22,798 and 6,384 for the oscillator and 24,697 and 7,234 for the analog clock, so the oscillator,
+which needs no file and no length, was kept.
+
 .. list-table:: Counts at tt, before (commit 6111e4b) and after (commit 6d6c481)
    :header-rows: 1
 
