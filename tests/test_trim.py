@@ -256,14 +256,14 @@ def test_tight_tolerance_at_70_c_only():
     print("70 C keeps the harness's tolerance, 0 and 27 C take the looser one at both currents")
     hot, cold = deck_after(70.0, 200e-6), deck_after(0.0, 10e-9)
     assert "reltol" not in hot and "tran 20n 100.2u\n" in hot and "option temp = 70\n" in hot
-    assert ".options reltol=1e-3" in cold and "tran 20n 150.2u 0 100n" in cold and "option temp = 0\n" in cold
+    assert ".options reltol=1e-3" in cold and "tran 20n 100.2u 0 100n" in cold and "option temp = 0\n" in cold
     assert "iin 0 iin dc 1e-08\n" in cold and "iin 0 iin dc 0.0002\n" in hot
 
 
 def test_judged_conversion_and_word():
-    print("10 nA judges its third conversion and word 77 sets bits 6, 3, 2 and 0")
+    print("10 nA judges its second conversion and word 77 sets bits 6, 3, 2 and 0")
     text = deck_after(27.0, 10e-9)
-    assert 'echo "raw data=run iin=1e-08 conversion=2 previous=1"' in text and "wrdata run v(done)" in text
+    assert 'echo "raw data=run iin=1e-08 conversion=1 previous=0"' in text and "wrdata run v(done)" in text
     levels = {int(line.split()[1][-1]): float(line.split()[-1]) for line in text.split("\n")
               if line.startswith("alter vtrim_k")}
     assert levels == {6: 1.8, 5: 0.0, 4: 0.0, 3: 1.8, 2: 1.8, 1: 0.0, 0: 1.8}

@@ -247,11 +247,9 @@ def conversion_body(text, name, temp, current, word, supply):
 
     At 0 and 27 C a relative tolerance of 1e-3 and a largest step of 100 ns moved 10 nA and 200 uA by under
     0.02 LSB and save about 40 % of the CPU time. At 70 C they moved 200 uA by 0.57 LSB and 10 nA by 1.04 LSB,
-    so 70 C keeps the harness's tolerance. 10 nA judges its third conversion, because the first one after the
-    operating point misses the tracking kick.
+    so 70 C keeps the harness's tolerance. Each point judges its second conversion.
     """
-    judged = 2 if current < 100e-9 else 1
-    tran = f"tran 20n {50 * (judged + 1) + 0.2:g}u" + ("" if temp > 50 else " 0 100n")
+    tran = "tran 20n 100.2u" + ("" if temp > 50 else " 0 100n")
     options = "" if temp > 50 else ".options reltol=1e-3\n"
     (source,) = re.findall(r"^iin 0 iin dc \S+$", text, re.MULTILINE)
     (setting,) = re.findall(r"^option temp = \S+$", text, re.MULTILINE)
@@ -261,7 +259,7 @@ def conversion_body(text, name, temp, current, word, supply):
             (setting, f"option temp = {temp:g}"),
             ("* trim word\n", "* trim word\n" + "\n".join(word_lines(word, supply)) + "\n"),
             (analysis, tran), ("wrdata conversion", f"wrdata {name}"),
-            (raw, f'echo "raw data={name} iin={current:g} conversion={judged} previous={judged - 1}"')]
+            (raw, f'echo "raw data={name} iin={current:g} conversion=1 previous=0"')]
 
 
 def converted(folder, decks, word, fit, supply):
