@@ -362,4 +362,8 @@ def bench():
 if __name__ == "__main__":
     if sys.argv[1:] != ["bench"]:
         sys.exit("usage: python3 -m tools.trim bench")
-    bench()
+    try:
+        bench()
+    except (ValueError, RuntimeError) as failure:
+        print(f"the trim search failed on this sample, so its trim rows have no figure: {failure}", flush=True)
+        sys.exit(1)
