@@ -229,3 +229,57 @@ until the front end is reworked.
        (``doc/notes/ci_time.rst``).
      - the CPU-minutes of the CI run named in the README, 516 for commit 030c508 on 8 cores, not met
        (``signoff/pending``)
+
+Fifth review
+------------
+
+The design after its trim work (the TRIM_K string and selector, the degenerated PTAT mirror, refbuf's filtered
+wells, the K budget and the trim search) was read as netlists and results, with hand runs on the run folders'
+decks. This table keeps its five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At 70 C, 1 uA the trim search's operating point failed Newton, gmin and source stepping, and ngspice
+       reported the last state of its 10 us transient fallback: sample 15 read 885.5 at 1 uA with VPTAT at
+       0.626 V, and sample 1 printed no code, so the bench failed and mismatch_1u was not judged.
+     - a row of the specification not judged in CI
+     - The trim search is a bench of its own, so the mismatch rows are judged on every sample whatever it does.
+       Every run's operating point falls back to a transient of 1 ms. Each point prints the slow nodes of the
+       reference path and is refused unless they show a settled state, and a refused point is solved again at
+       1.001 and then 0.999 times its current (``doc/notes/trim_points_false_op.rst``).
+     - mismatch_1u, mismatch_10n and mismatch_200u (mismatch, 30 samples), the trim rows (trim, 30 samples),
+       the trim tool's unit tests on an unsettled point and on a point with no code
+   * - The trim bench moved its 0 C and 70 C operating-point codes by the conversion shift measured at 27 C,
+       while a 10 nA conversion at 70 C reads about 1.1 LSB below its operating point.
+     - trimmed figures at 70 C off by about 1 %
+     - Each trimmed sample is converted at 10 nA and 200 uA at 0, 27 and 70 C, with the harness's tolerance at
+       70 C, where the looser one moved the codes by 0.57 to 1.04 LSB (``doc/notes/trim_conversions_70c.rst``).
+     - trim_agreement at 0, 27 and 70 C, trimmed_10n, trimmed_1u, trimmed_200u (trim, 30 samples)
+   * - After a 50 us dip of VDDA to 1.0 V, refbuf's well start-up gate stayed near the dipped supply, the switch
+       hardly conducted, and the well recharged through its filter: VREF took 340 us at ff to come within 0.1 %.
+     - about 1 to 1.75 LSB at the range ends for several conversions after a dip
+     - A plate from VDDA and a sense device on the well discharge the start-up gate on every supply recovery, and
+       the switch recharges the well within 1.4 to 3 us (``doc/notes/refbuf_well_rearm.rst``).
+     - vref_dip_recovery at every corner, the planted fault on the re-arm device, vref_supply_step,
+       cdac_settling, ptat_startup, refbuf_stability
+   * - A converter deck run by hand with plain ngspice took 126 s of user time for 65 s of wall time, because
+       ngspice runs two threads unless told otherwise.
+     - CPU time that buys nothing
+     - Every configuration sets one thread in its start-up lines, and the command benches write it into their
+       own. The sign-off's own start-up file already set one thread for its runs, so CI's earlier CPU figures
+       were of one thread a run.
+     - the start-up lines of every configuration and of ``tools/model.py``
+   * - The same work took 154 CPU-minutes on one eight-core machine and 516 on another, so a lever measured in
+       seconds is lost in the spread between machines.
+     - levers misjudged
+     - Levers are judged by ngspice's counts of iterations and time points, and every CPU figure names its
+       processor. The logic's clock is a digital oscillator, and the first conversion after the operating point
+       tracks from a settled array, so the 10 nA decks judge their second conversion
+       (``doc/notes/ci_time.rst``, ``doc/notes/first_conversion.rst``).
+     - the CI run named in the README, with its processor, and ``ci_cpu_minutes`` in ``signoff/pending``
