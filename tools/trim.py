@@ -20,8 +20,6 @@ TEMPERATURES = (27.0, 0.0, 70.0)
 # the operating points. 1 uA takes its operating point and the mean shift of the two.
 CONVERTED = {temp: (10e-9, 200e-6) for temp in TEMPERATURES}
 FINGERPRINT_LSB = 1e-3
-BOLTZMANN_EV = 8.617333262e-5
-KELVIN = 273.15
 
 # an operating point counts only where the slow nodes of the reference path show a settled state
 RETRY_FACTORS = (1.0, 1.001, 0.999)
@@ -44,10 +42,6 @@ FIELD = re.compile(r"(\w+)=(\S+)")
 TEMP_LINE = re.compile(r"TEMP = (\S+)")
 # ngspice's words for a failed solve, which the sign-off also reads as a voided run, so they are never echoed
 FAILURE = re.compile(r"^(error|fatal)\b|error:|aborted|too small", re.IGNORECASE)
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_EV * (temp_c + KELVIN)
 
 
 def word_for_slope(word, slope, target):
@@ -95,7 +89,7 @@ def unsettled(point):
         return f"the code is {point['code']}"
     if not math.isclose(point["sim_temp"], point["temp"], abs_tol=0.01):
         return f"the point ran at {point['sim_temp']:g} C instead of {point['temp']:g} C"
-    ratio = point["vref"] / thermal_voltage(point["temp"])
+    ratio = point["vref"] / model.thermal_voltage(point["temp"])
     if not K_RANGE[0] <= ratio <= K_RANGE[1]:
         return f"VREF / VT is {ratio:.2f}, outside {K_RANGE[0]:g} to {K_RANGE[1]:g}"
     start = min(point["start_ref"], point["start_vr"]) - point["vdda"]
