@@ -51,13 +51,13 @@ transfer_op at commit 3c070c7, schematic with the log core and the DDA pairs ext
 4. Store part_offset = ((code at 100 nA - F(100 nA)) + (code at 100 uA - F(100 uA))) / 2 from the codes at the
    final word, where F(I) = offset + slope * log10(I / IREF) is the typical fit.
 
-The word must lie from 0 to 127. Word 0 raises K by 5.12 % and word 127 lowers it by 5.04 %, and the mismatch
-samples chose words from 43 to 73. The trimmed errors in the characteristics come from the mismatch bench, which
+The word must lie from 0 to 127. Word 0 raises K by 5.12 % and word 127 lowers it by 5.04 %, and the 30 mismatch
+samples chose words from 44 to 76. The trimmed errors in the characteristics come from the trim bench, which
 follows this procedure on each sample with the codes of the analog path's operating points (511 + 512 (VA - VR) /
-VREF, moved by the sample's own conversion shift) in place of averaged conversions. The two agreed within
-0.20 LSB at 10 nA, 1 uA and 200 uA. In the CI run of commit 030c508 one sample found no operating point at 70 C
-and another a false one, so the trimmed figures are those of the other 28 samples and the rows are not yet
-judged.
+VREF) in place of averaged conversions, and then converts the trimmed sample at 10 nA and 200 uA at 0, 27 and
+70 C. Those codes come from the conversions, and 1 uA from its operating point moved by the mean shift of the two
+conversions at its temperature. The operating points agree with the conversions within 0.21 LSB at 0 and 27 C,
+but at 70 C a 10 nA conversion reads 1.03 to 1.28 LSB below its operating point (CI run of commit d546232).
 
 Block diagram
 -------------
@@ -165,6 +165,13 @@ RST_N is an asynchronous reset and the logic does not synchronise its release, s
 CLK edge (the logic's constraints allow 20 ns of skew across its registers). Drive CLK and RST_N with edges
 under 1.5 ns, the cell library's limit.
 
+In reset every output of the logic is low, so the arrays neither track nor precharge and their top plates
+float. The first conversion after reset therefore tracks from arrays that did not follow VA and VR, and at
+10 nA it can read several LSB high (about 9 LSB at tt in the benches before they held the arrays tracking
+through reset, as the note on the first conversion after the operating point records). Discard the first
+conversion after reset. The benches hold SAMPLE and SAMPLE_TOP high until the logic's first falling clock edge,
+so their first conversion starts from a settled array, and they judge the second.
+
 .. list-table::
    :header-rows: 1
 
@@ -198,8 +205,7 @@ from 30 fixed-seed samples at tt.
 
 The source column says where each figure comes from. "Extracted core" means the whole circuit simulated on
 transistors with the log core and the DDA pairs from their extracted layouts and the other blocks as
-schematics, in the CI run of commit 030c508. The mismatch bench failed on one of its 30 samples in that run,
-so its figures are the worst of the other samples, read from the same run's logs. "Model" means the real-number model with its parameters from
+schematics, in the CI run of commit d546232. "Model" means the real-number model with its parameters from
 block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` recorded with the figure.
 
 .. list-table::
@@ -251,7 +257,7 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      -
      -
      - 3.99
-     - 5.84
+     - 5.85
      - %
      - extracted core
    * - Slope drift, 0 to 70 C
@@ -262,52 +268,52 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - %
      - extracted core
    * - Error at 1 uA with mismatch
-     - worst of 29 samples, before trim
+     - worst of 30 samples, before trim
      -
      -
-     - 2.91
+     - 3.77
      - %
      - extracted core
    * - Error at 10 nA with mismatch
-     - worst of 29 samples, before trim
+     - worst of 30 samples, before trim
      -
      -
-     - 11.1
+     - 11.2
      - %
      - extracted core
    * - Error at 200 uA with mismatch
-     - worst of 29 samples, before trim
+     - worst of 30 samples, before trim
      -
      -
-     - 12.7
+     - 12.1
      - %
      - extracted core
    * - Error after trim, 10 nA
-     - worst of 28 samples at 0, 27 and 70 C
+     - worst of 30 samples at 0, 27 and 70 C
      -
      -
-     - 5.42
+     - 5.23
      - %
-     - extracted core, operating points
+     - extracted core, conversions
    * - Error after trim, 1 uA
-     - worst of 28 samples at 0, 27 and 70 C
+     - worst of 30 samples at 0, 27 and 70 C
      -
      -
-     - 1.10
+     - 1.33
      - %
-     - extracted core, operating points
+     - extracted core, operating point and conversions
    * - Error after trim, 200 uA
-     - worst of 28 samples at 0, 27 and 70 C
+     - worst of 30 samples at 0, 27 and 70 C
      -
      -
-     - 2.31
+     - 3.28
      - %
-     - extracted core, operating points
+     - extracted core, conversions
    * - TRIM_K chosen
-     - 29 samples
-     - 43
+     - 30 samples
+     - 44
      -
-     - 73
+     - 76
      -
      - extracted core, operating points
    * - Bandwidth at 10 nA
@@ -340,8 +346,8 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - extracted core
    * - Reference start-up
      -
-     - 30.3
-     - 37.2
+     - 30.4
+     - 37.3
      - 44.9
      - us
      - extracted core
@@ -351,7 +357,7 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - 46.5
      - 70.3
      - us
-     - schematic, signoff sim vref_dip_recovery at commit bd28d91
+     - schematic
    * - DNL
      - worst of 30 DAC mismatch samples
      -
@@ -375,9 +381,9 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - extracted core, make noise
    * - Model against transistors at 1 uA
      -
-     - 0.043
-     - 0.196
-     - 0.196
+     - 0.046
+     - 0.197
+     - 0.197
      - LSB
      - model and extracted core
    * - Model against transistors, 10 nA to 200 uA
@@ -446,9 +452,11 @@ Limitations
 These rows of the specification are not met, and each stands in the project's pending list with its best
 figure and its recorded attempts:
 
-- The DAC's MSB trial at the low end of the range is not settled to 0.1 LSB at the strobe at ff (5.02 LSB) and
+- The DAC's MSB trial at the low end of the range is not settled to 0.1 LSB at the strobe at ff (5.00 LSB) and
   at 1.62 V (8.34 LSB at tt, 7.63 LSB at ff).
 - Before trim, the spread of K between samples (0.61 % sigma) moves the slope, so the error of one part at 10 nA
-  and 200 uA reaches 11 to 13 %. You must trim each part (see Production trim) to meet 6 % and 3 % there.
+  and 200 uA reaches 11 to 12 %. You must trim each part (see Production trim) to meet 6 % and 3 % there.
+- After a trim at 27 C, 200 uA reads up to 3.28 % off at 70 C on 2 of the 30 samples, against 3 %. At 27 C the
+  worst is 2.28 %.
 - The 3 % stretch target at 10 nA is met at ff only, and a 10 mV supply step shortly before sampling shifts the
   code by several LSB, so keep VDDA quiet while the converter samples.

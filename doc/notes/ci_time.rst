@@ -335,11 +335,71 @@ sample took 3.1 CPU-minutes alone and about 3.5 minutes beside seven others, and
 before the trim string and the new reference, 2.8 CPU-minutes alone. The figure is not met and stands in
 ``signoff/pending``.
 
+The CI run of commit d546232
+----------------------------
+
+A clean clone's ``time bash .ci/run`` with an empty HOME, on the AMD EPYC above with nothing else running, took
+2383 s of wall time and 281 CPU-minutes (278 user, 3 sys). It ended with SIGNOFF OPEN for burdenlog, every
+failure on the pending list and the five faults caught, and SIGNOFF PASS for logcore and dda_pairs. The run times
+summed by bench, each run's span from its first file to its last, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed run time (min)
+   * - trim (the tester's search and six conversions a sample)
+     - 30
+     - 139.1
+   * - mismatch (three conversions a sample)
+     - 30
+     - 54.9
+   * - accuracy
+     - 3
+     - 14.0
+   * - comparator_offset
+     - 60
+     - 13.4
+   * - slope
+     - 3
+     - 12.7
+   * - steps
+     - 3
+     - 8.1
+   * - supply_step
+     - 3
+     - 7.8
+   * - model
+     - 3
+     - 5.3
+   * - dda_sweep
+     - 3
+     - 4.0
+   * - accuracy_low
+     - 3
+     - 3.5
+   * - cdac_settle
+     - 6
+     - 3.4
+   * - the rest
+     -
+     - 5.2
+
+The earlier mismatch bench is now two benches. The mismatch bench converts each sample before trim, and the trim
+bench searches the word on operating points and converts the trimmed sample at 10 nA and 200 uA at 0, 27 and 70 C,
+with the harness's tolerance at 70 C (the note on the trimmed conversions at 70 C). Those six conversions make the
+trim bench half of the run. The 10 nA conversion deck that took 3.1 CPU-minutes on the machine of the CI run of
+commit 030c508 took 66 to 81 s on this one with the same 150 us transient, so that machine spends about 2.5 times
+the CPU of this one, and this run would need about 700 CPU-minutes there.
+
 What is left
 ------------
 
-The mismatch bench is half of the run, and its 10 nA deck can now judge the second conversion. The accuracy and
+The trim and mismatch benches are two thirds of the run, and both now judge their 10 nA decks on the second
+conversion. The accuracy and
 steps benches spend a settling conversion after each step of the input, which the predecessor rule needs. The
 slope bench's 100 nA conversion at 70 C reads 0.11 LSB above the steady value at tt, because the step to 100 uA
-falls in its trials (246.332 against 246.221 with 100 nA held, hand run), and the old bench read the same. A
-whole ``.ci/run`` has not been timed since commit 030c508.
+falls in its trials (246.332 against 246.221 with 100 nA held, hand run), and the old bench read the same. The
+trim bench's 70 C conversions at the harness's tolerance cost about 43 s each against about 21 s at the looser
+one, and a looser tolerance at 70 C moved the codes by 0.15 LSB even at 3e-4.

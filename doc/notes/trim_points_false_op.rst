@@ -72,3 +72,7 @@ In a ``signoff sim`` run of the trim bench on samples 1 and 2 at tt (schematic w
 pairs), sample 1 chose word 77, and its point at 70 C, 1 uA, word 77 failed at its own current (the 1 ms fallback
 stopped with a time step too small at a log core pnp) and at 1.001 times it, and settled at 0.999 times it. Sample
 2 needed no retry.
+
+In the CI run of commit d546232 every operating point of the 30 samples settled at its own current, and no
+sample needed a retry. refbuf had gained the devices of its well re-arm by then, which changed every sample's
+draws, so samples 1 and 15 were no longer the same circuits.
