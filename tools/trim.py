@@ -243,8 +243,9 @@ def conversion_body(text, name, temp, current, word, supply):
     0.02 LSB and save about 40 % of the CPU time. At 70 C they moved 200 uA by 0.57 LSB and 10 nA by 1.04 LSB,
     so 70 C keeps the harness's tolerance. Each point judges its second conversion.
     """
-    tran = "tran 20n 100.2u" + ("" if temp > 50 else " 0 100n")
-    options = "" if temp > 50 else ".options reltol=1e-3\n"
+    loose = temp < 50
+    tran = "tran 20n 100.2u" + (" 0 100n" if loose else "")
+    options = ".options reltol=1e-3\n" if loose else ""
     (source,) = re.findall(r"^iin 0 iin dc \S+$", text, re.MULTILINE)
     (setting,) = re.findall(r"^option temp = \S+$", text, re.MULTILINE)
     (analysis,) = re.findall(r"^tran .*$", text, re.MULTILINE)
@@ -259,11 +260,12 @@ def conversion_body(text, name, temp, current, word, supply):
 def converted(folder, decks, word, fit, supply):
     """Fractional codes of the judged conversions at each temperature, at the given word."""
     template = DECKS / "conversion.sp"
+    text = template.read_text()
     results = {}
     for temp, currents in CONVERTED.items():
         for current in currents:
             name = f"conversion_{temp:g}c_{current:g}a".replace("-", "").replace(".", "p")
-            body = conversion_body(template.read_text(), name, temp, current, word, supply)
+            body = conversion_body(text, name, temp, current, word, supply)
             log = model.run_ngspice(model.compose(template, folder, name, decks, body))
             temps = {float(match[1]) for match in TEMP_LINE.finditer(log)}
             if temps != {temp}:
