@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include converter.inc
 
-* input node left at 0.1 V by a long off time at 70 C, then 10 nA from the start
+* input node started at 0.1 V by an initial condition, then 10 nA from the start
 iin 0 iin dc 10n
 .ic v(iin)=0.1
 

@@ -121,12 +121,19 @@ limit at the fast corners. Source: ``make crossings`` on the commit that added t
 Recovery from IIN = 0
 ---------------------
 
-After a long time at IIN = 0 at 70 C, the input node falls toward 0.1 V, and at 10 nA it must charge back
-through the log core. ``make crossings`` starts the whole circuit with IN held at 0.1 V in its operating point,
-applies 10 nA, and converts six times back to back at tt, at 0 C and at 70 C. The first good conversion is the
-first one from which every fractional code stays within 0.5 LSB of the last. The figure script reads these
-conversions from the first one on, without the predecessor check of the other benches, and the early codes of 0
-are conversions clipped below the range, not dead ones.
+With IIN = 0 the input node falls toward 0 V. From 0.1 V, the first good code at 10 nA is the tenth conversion
+(500 us) at 0 C and the seventh at 70 C. From 0 V the recovery at 10 nA is slower, and a conversion 600 us after
+the current returns still fails at tt and 27 C.
+
+Nothing in the macro holds the input node up while no current flows. With IIN = 0 the operating point at tt and
+1.8 V puts IN at 0.000 V and VA at 4.3 to 5.5 mV at 0, 27 and 70 C, so the DDA sits at its rail while IN charges
+back through the log core.
+
+``make crossings`` starts the whole circuit with IN at 0.1 V by an initial condition, applies 10 nA, and converts
+24 times back to back at tt, at 0 C and at 70 C. The first good conversion is the first one from which every
+fractional code stays within 0.5 LSB of the last. The figure script reads these conversions from the first one
+on, without the predecessor check of the other benches, and the early codes of 0 are conversions clipped below
+the range, not dead ones.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +148,14 @@ are conversions clipped below the range, not dead ones.
      - 0 (five times), 9.54, 11.58, 11.73, then 11.73 within 0.002 LSB
      - seventh (350 us)
 
-The recovery from 0.1 V is far slower than from 0.3 V, where the first cut's crossing gave the third conversion.
-At 10 nA, 2.3 pF would charge by 0.4 V in about 90 us, so IN carries much more while the amplifier is out of its
-loop, which points to pair 1's gate capacitance. That was not isolated in a run. The first good code after a
-long IIN = 0 is the tenth conversion, 500 us after 10 nA returns, and higher currents were not run. Source: schematic with the log core and pairs
-extracted, ``make crossings`` (``signoff sim signoff/crossings/crossings.toml recovery --corner tt --at
-temp=0,70``) on the commit that added this page.
+At 10 nA, 2.3 pF would charge by 0.4 V in about 90 us, so IN carries much more charge while the amplifier is out
+of its loop, which points to pair 1's gate capacitance. That was not isolated in a run, and higher currents were
+not run. Source: schematic with the log core and pairs extracted, ``make crossings`` (``signoff sim
+signoff/crossings/crossings.toml recovery --corner tt --at temp=0,70``) on the commit that added this page.
+
+From its IIN = 0 operating point at tt, 27 C, with TRIM_K = 64 and IIN stepped to 10 nA through the 2 pF of the
+harness, the whole circuit read code 0 in each of the twelve conversions that end by 600 us. The thirteenth,
+sampled at 617 us, read 11.22 where the fit gives 14.95. IN rose by 0.20 V in the first 400 us, as if 10 nA
+charged about 20 pF. Source: schematic with the log core and pairs extracted, hand runs of ``signoff sim`` at commit
+1aec5b2 on copies of the recovery deck, one with IIN = 0 for the operating points at 0, 27 and 70 C and one
+without the initial condition on IN for the conversions. These copies are not part of the project.

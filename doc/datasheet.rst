@@ -192,8 +192,9 @@ so their first conversion starts from a settled array, and they judge the second
 
 The sample is taken at the rising edge of cycle 16, so the current that a code stands for is the one that the
 input node held then. The input node's time constant at 10 nA allows about 20 kHz of bandwidth (bandwidth_10n).
-After a long time at IIN = 0 the input node falls toward 0.1 V, and at 10 nA the first good code is the tenth
-conversion, 500 us after the current returns.
+With IIN = 0 the input node falls toward 0 V. From 0.1 V, the first good code at 10 nA is the tenth conversion
+(500 us) at 0 C and the seventh at 70 C. From 0 V the recovery at 10 nA is slower, and a conversion 600 us after
+the current returns still fails at tt and 27 C.
 
 Electrical characteristics
 --------------------------
@@ -205,7 +206,8 @@ from 30 fixed-seed samples at tt.
 
 The source column says where each figure comes from. "Extracted core" means the whole circuit simulated on
 transistors with the log core and the DDA pairs from their extracted layouts and the other blocks as
-schematics, in the CI run of commit d546232. "Model" means the real-number model with its parameters from
+schematics, in the CI run of commit d546232. "Schematic" means a bench of the reference blocks alone, from
+their schematics, in the same run. "Model" means the real-number model with its parameters from
 block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` recorded with the figure.
 
 .. list-table::
@@ -345,12 +347,12 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - LSB
      - extracted core
    * - Reference start-up
-     -
+     - to 1 % of VPTAT and VTRIM, after a 1 us or 100 us supply ramp
      - 30.4
      - 37.3
      - 44.9
      - us
-     - extracted core
+     - schematic
    * - Reference recovery after a supply dip
      - to 0.1 %, after 50 us at 1.0 V or 2 us at 0.9 V
      - 30.3
@@ -393,6 +395,8 @@ block runs at the same corner, in the run of ``make transfer`` or ``make dnl`` r
      - 0.92
      - LSB
      - model and extracted core, make transfer
+
+VREF takes longer to settle within 0.1 %, which is about 0.5 LSB near the range ends.
 
 Curves
 ------

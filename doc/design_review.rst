@@ -283,3 +283,19 @@ decks. This table keeps its five cases.
        tracks from a settled array, so the 10 nA decks judge their second conversion
        (``doc/notes/ci_time.rst``, ``doc/notes/first_conversion.rst``).
      - the CI run named in the README, with its processor, and ``ci_cpu_minutes`` in ``signoff/pending``
+
+Sixth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IIN = 0 leaves IN at 0 V, not 0.1 V, and 10 nA then reads code 0 for 600 us (tt, 27 C).
+     - false datasheet claim
+     - Recovery from 0 V stated as slower.
+     - hand runs in ``doc/crossings.rst``

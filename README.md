@@ -2,10 +2,10 @@
 
 burdenlog is a log-compressing current-sense ADC channel on SKY130 for the low-side driver of a motor-control
 microcontroller. It converts a sense-FET replica current from 10 nA to 200 uA into a 10-bit code with a step of
-about 1 %, and it is designed to draw at most 40 uA. Two matched pnp arrays turn the input current and a 1.4 uA
-reference into VT ln(IIN/IREF), a differential difference amplifier (DDA) doubles it, and a differential SAR
-converts it against a reference that is itself a multiple of VT, so VT cancels. Software expands the code with
-one offset and one slope.
+about 1 %, and it draws at most 40 uA at tt, 1.8 V and 27 C (46.3 uA at ff, 1.98 V and 70 C in `make supply_curve`
+at commit d06592f). Two matched pnp arrays turn the input current and a 1.4 uA reference into VT ln(IIN/IREF), a
+differential difference amplifier (DDA) doubles it, and a differential SAR converts it against a reference that is
+itself a multiple of VT, so VT cancels. Software expands the code with one offset and one slope.
 
 ```
 IIN  --+--[logcore: 14 pnp]--VSS                  dda_pairs + dda_gain, G = 2
@@ -39,8 +39,9 @@ In reset every logic output is low, so the arrays do not track, and the first co
 several LSB high at 10 nA. Discard it. The benches hold the arrays tracking until the logic's first falling
 clock edge and judge the second conversion of each run (`doc/notes/first_conversion.rst`).
 
-After a long time at IIN = 0 the input node falls toward 0.1 V, and at 10 nA the first good code is the tenth
-conversion, 500 us after the current returns (`doc/crossings.rst`).
+With IIN = 0 the input node falls toward 0 V. From 0.1 V, the first good code at 10 nA is the tenth conversion
+(500 us) at 0 C and the seventh at 70 C. From 0 V the recovery at 10 nA is slower, and a conversion 600 us after
+the current returns still fails at tt and 27 C (`doc/crossings.rst`).
 
 Software expands a code as `I = IREF 10^((code - offset - part_offset) / slope)` with the constants of
 `fit/burdenlog_fit.txt`, taken from fractional codes at 100 nA and 100 uA at tt, 27 C, and the part's own offset
@@ -241,7 +242,7 @@ the same 10 nA conversion deck, so the run would need about 700 CPU-minutes ther
 
 `make fit` regenerates `fit/burdenlog_fit.txt` from the fit bench at tt, and the fit_current row fails when the
 committed file is more than 0.1 LSB out of date. `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges and the recovery from IIN = 0, which are too long for CI, and
+crossings of the specification's ranges and the recovery to 10 nA from 0.1 V, which are too long for CI, and
 `doc/crossings.rst` records the results.
 
 Three records are made outside CI and committed with their generators named in them. `make transfer` runs the
